@@ -1,0 +1,35 @@
+# Charge-counting channel
+
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl typ test unit clean
+
+all: rtl
+
+# Frame controller for the co-simulation
+rtl: build/rtl/chargecount_ctrl.vvp
+
+build/rtl/chargecount_ctrl.vvp: rtl/chargecount_ctrl.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# Whole channel at typical: power-up, calibration, then 200 us frames
+typ: rtl
+	$(SIGNOFF) sim signoff/chargecount.toml frames --corner tt
+
+# Unit tests of the measurements, the packet source and the logic
+unit: rtl
+	tclsh tests/all.tcl
+
+# What CI runs
+test: unit
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build spec

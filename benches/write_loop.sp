@@ -1,0 +1,68 @@
+* Dark write loop gain
+
+.param idark=4n
+
+* supplies, references and bias
+VDD vdd 0 {vdd}
+VSW vsw 0 {vsw}
+VREFS vref_s 0 0.35
+RREF vref_s vref 1k
+VTHS vth_s 0 0.50
+RTH vth_s vth 1k
+IBIAS vdd ibias 100n
+
+* detector
+CDET in 0 200f
+IDARK in 0 {idark}
+
+* controls held in the write: AZ low, SAMPLE high, reset idle
+VAZ az 0 0
+VAZB azb 0 {vdd}
+VSAMPLE sample 0 {vdd}
+VSAMPLEB sampleb 0 0
+VPHID phid 0 0
+VPHIA phia 0 {vdd}
+
+* blocks of the core, OUT split at the write switch
+XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc bias
+XCTIA vdd 0 in outa vref az azb n n vbp vbpc vbn vbnc ctia
+XRESET 0 in vref vth phid phia resetnet
+XDARK vdd 0 vsw in outb sample sampleb vbc darkmem
+XCOMP vdd 0 outa vth comp vbn vbp comparator
+
+* DC paths for the integrator's operating point only: 1 TOhm across
+* Cint and C_AZ sets the write's balance within 1 pA and moves the loop
+* gain only below 10 Hz
+RDCA n in 1T
+RDCB in outa 1T
+* the default gmin of 1 pS at every junction would drop volts across them
+.option gmin=1e-16
+
+* injection between the OTA (outa) and the write switch (outb)
+VINJ outb outa DC 0 AC 0
+IINJ 0 outb DC 0 AC 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+print v(outa) v(in) v(xdark.g) v(xdark.d)
+
+* voltage injection
+alter @vinj[acmag] = 1
+alter @iinj[acmag] = 0
+ac dec 20 10 100meg
+let tv = -v(outa) / v(outb)
+
+* current injection
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 20 10 100meg
+let ti = i(vinj) / (1 - i(vinj))
+
+let tv = ac1.tv
+wrdata loop_write.dat tv ti
+.endc
+
+.end

@@ -1,0 +1,28 @@
+* Readout channel
+
+.subckt channel VDD VSS VSW IN VREF VTH IBIAS AZ SAMPLE DUMP_EN EVENT
+
+XBIAS VDD VSS IBIAS VBP VBPC VBN VBNC VBC bias
+
+XCORE VDD VSS VSW IN OUT VREF VTH AZI AZB SAMPLEI SAMPLEB PHI_D PHI_A
++ VBP VBPC VBN VBNC VBC core
+
+XCOMP VDD VSS OUT VTH COMP VBN VBP comparator
+
+XONE VDD VSS COMP DUMPI PHI_D PHI_A EVENT VBN VBP monostable
+
+* control inputs: two inverters each, so both phases come from local gates
+XAZ1 AZB AZ VDD VSS inverter
+XAZ2 AZI AZB VDD VSS inverter
+XSA1 SAMPLEB SAMPLE VDD VSS inverter
+XSA2 SAMPLEI SAMPLEB VDD VSS inverter
+XDE1 DUMPB DUMP_EN VDD VSS inverter
+XDE2 DUMPI DUMPB VDD VSS inverter
+
+.ends channel
+
+.subckt inverter Y A VDD VSS
+* minimum devices: the loads are a few switch gates
+XMP Y A VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+XMN Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+.ends inverter

@@ -1,0 +1,63 @@
+* Charge integrator
+
+.subckt ctia VDD VSS IN OUT VREF AZ AZ_B N NG VBP VBPC VBN VBNC
+
+* N and NG are one net in the core, apart here only to break the loop
+
+* input pair
+* tail: 24 PMOS units as 1 um fingers, 600 nA (a single 24 um device carries a third of that)
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=24
+* Thick oxide, so the gate on N does not tunnel (a thin-oxide pair leaks
+* 0.7 pA into C_AZ). Wide for weak inversion: gm 7 uS at 70 C.
+XMI1 FOLDL VREF TAIL TAIL sg13_hv_pmos w=20u l=0.45u
+XMI2 FOLDR NG TAIL TAIL sg13_hv_pmos w=20u l=0.45u
+
+* fold sinks
+* Four NMOS units each, built as eight fingers of two units in series: the
+* thin-oxide NMOS has an Early voltage near 1 V and the stack doubles its length.
+XMS1 FOLDL VBN SINKL VSS sg13_lv_nmos w=8u l=2u ng=8
+XMS2 SINKL VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=8
+XMS3 FOLDR VBN SINKR VSS sg13_lv_nmos w=8u l=2u ng=8
+XMS4 SINKR VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=8
+
+* NMOS cascodes
+* thick oxide and long: Early voltage about 10 V, sets the DC gain; 60 nA each
+XMC1 MIRROR VBNC FOLDL VSS sg13_hv_nmos w=2u l=4u
+XMC2 OUT VBNC FOLDR VSS sg13_hv_nmos w=2u l=4u
+
+* PMOS cascode mirror
+* cascodes: small drains for a light OUT
+XMC3 MIRROR VBPC TOPL VDD sg13_lv_pmos w=2u l=0.5u
+XMC4 OUT VBPC TOPR VDD sg13_lv_pmos w=2u l=0.5u
+* mirror: small gates keep its pole near 10 MHz; C_AZ stores its offset
+XMM1 TOPL MIRROR VDD VDD sg13_lv_pmos w=1u l=1u
+XMM2 TOPR MIRROR VDD VDD sg13_lv_pmos w=1u l=1u
+
+* integration capacitor
+* 100 fF: two units matching Creset
+XCI1 OUT IN cap_cmim w=5.77u l=5.77u
+XCI2 OUT IN cap_cmim w=5.77u l=5.77u
+
+* offset storage
+* 1 pF: about 40 times the 25 fF of gate, switch and wire on N
+XCAZ N IN cap_cmim w=25.8u l=25.8u
+
+* auto-zero switches
+* Use a T switch from OUT to N. While it is open the middle node sits at VREF,
+* so the side facing N has no voltage across it and does not leak. N gets no
+* dummy, because a thin-oxide gate held at VDD tunnels about 1 pA at 70 C.
+* outer switch: OUT side, leakage goes to VREF
+XSN1 OUT AZ MID VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* minimum size: its 0.1 fC of channel charge shifts IN by 0.1 mV
+XSN2 MID AZ N VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* holds the middle node at VREF in acquisition
+XSN3 MID AZ_B VREF VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* IN to VREF: same size as the switch on N, equal charge
+XSI IN AZ VREF VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* wire loads
+XCW1 IN VSS cparasitic c=5f
+XCW2 OUT VSS cparasitic c=5f
+XCW3 N VSS cparasitic c=2f
+
+.ends ctia

@@ -1,0 +1,32 @@
+* Dark-current memory
+
+.subckt darkmem VDD VSS VSW IN OUT SAMPLE SAMPLE_B VBC
+
+* copier, sourcing the held dark current into IN
+* W/L 1/20 keeps it near 0.4 nA at VGS = 0 (ff, 70 C), below the least
+* dark current; 0.45 um2 of thin gate tunnels under 0.1 pA at 4 nA, tt
+XMC D G IN VSS sg13_lv_nmos w=0.15u l=3u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+
+* cascode: holds D near G so the drain overlap does not tunnel into G
+XMK VDD VBC D VSS sg13_lv_nmos w=0.3u l=2u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* Chold, top plate on G
+XCH G VSS cap_cmim w=25.8u l=25.8u
+
+* write switch: thick oxide, no gate tunnelling, gate at VSW
+XMS OUT SW G VSS sg13_hv_nmos w=0.6u l=0.45u as=0.20p ad=0.20p ps=1.88u pd=1.88u
+* half-size dummy on G, driven in antiphase to cancel the switch's injection
+XMD G SWB G VSS sg13_hv_nmos w=0.3u l=0.45u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+
+* level shifter VDD to VSW, no static current
+* pull-downs: 1.08 V of gate drive on thick oxide must beat the latch
+XLN1 SWB SAMPLE VSS VSS sg13_hv_nmos w=2u l=0.45u
+XLN2 SW SAMPLE_B VSS VSS sg13_hv_nmos w=2u l=0.45u
+* cross-coupled loads, long to stay weaker than the pull-downs
+XLP1 SWB SW VSW VSW sg13_hv_pmos w=0.3u l=1u
+XLP2 SW SWB VSW VSW sg13_hv_pmos w=0.3u l=1u
+
+* wire load on G
+XCWG G VSS cparasitic c=2f
+
+.ends darkmem

@@ -1,0 +1,49 @@
+Design review
+=============
+
+The channel's plan was reviewed before any circuit was drawn, by readers who had no part in it and were given only the specification and the plan. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, its fix and the project's own run or test that covers it. A second reading of the plan added the cases S1 to S3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - An auto-zero at every frame edge discards the charge left on Cint and sends 10 fC at 5 nA into VREF, so a 200 us frame at 5 nA counts 65 against 66.7.
+     - serious
+     - No auto-zero at frame edges. SYNC only moves the count, and the charge left on Cint is counted in the next frame. Auto-zero happens only in the calibration sequence.
+     - frames bench (frame_counts at tt), lossless bench (counting), controller testbench (rtl.test)
+   * - R2
+     - IN sits below VREF by I(1 + C_L/Cint)/gm while the input ramps, so the packet grows with the input current. With gm of 4.1 uS at ff_hot the slope error is 1.03 to 1.11%.
+     - serious
+     - Input pair tail of 460 nA (gm at least 6 uS at 70 C), C_AZ at least 20 times the capacitance at N, OUT load at most 15 fF.
+     - lossless bench, charge per event printed at 0.5, 2 and 5 nA
+   * - R3
+     - A precharge of G above its final value traps charge behind a saturated OTA, or stores the copier's current through the IN switch as offset.
+     - serious
+     - No precharge. The write switch closes in the last 5 us of the reset auto-zero, which sets G to VREF with the copier off, and the write climbs from below in 130 us.
+     - startup and darkres benches at 0.5 nA
+   * - R4
+     - The copier budget at n UT = 33 mV gives 142 pA at 4 nA and 0 C, and the source term (IN moving by the OUT change over the OTA gain) was missing.
+     - serious
+     - Gate error at most 0.6 mV, source error at most 0.1 mV (OTA gain at least 72 dB), Chold 1 pF.
+     - darkres bench at both dark currents and over mismatch
+   * - R5
+     - The copier's drain at VDD tunnels into its gate through the thin overlap oxide and over-compensates 4 nA by about 350 pA.
+     - serious
+     - An NMOS cascode holds the copier's drain near G.
+     - darkres bench, and the copier note in doc/notes
+   * - R6
+     - An event edge whose synchronised copy lands in the frame-edge cycle is cleared with the old count.
+     - moderate
+     - That event is counted in the new frame.
+     - controller testbench, events in each of the three cycles around the frame edge
+   * - R7
+     - The CPU estimate left out the planted faults.
+     - moderate
+     - The estimate includes them, and faults are aimed at short benches.
+     - CI wall time in the README

@@ -1,0 +1,42 @@
+# Frame counts against packet charge
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+# Count error of each frame of counts.txt against the packets' charge
+proc report {folder packets} {
+    set records [measure::read_records [file join $folder counts.txt]]
+    set supply [lindex [measure::records_of $records supply] 0 0]
+    set pairs [measure::read_pwl $packets]
+
+    set counts {}
+    set charges {}
+    foreach frame [measure::records_of $records frame] {
+        if {[llength $frame] != 12} {
+            error "post_frames: a frame record needs start, stop and ten bits"
+        }
+        lassign $frame start stop
+        lappend counts [measure::bus_value [lrange $frame 2 end] $supply]
+        lappend charges [measure::pwl_charge $pairs $start $stop]
+    }
+
+    set result [measure::frame_errors $counts $charges]
+    set index 0
+    foreach count $counts charge $charges error [dict get $result errors] {
+        incr index
+        puts "count_frame$index = $count"
+        puts "expected_frame$index = [format %.3f [expr {$count - $error}]]"
+    }
+    puts "charge_per_event_fc = [format %.4f [expr {[dict get $result charge_per_event] * 1e15}]]"
+    puts "count_error = [format %.4f [measure::worst [dict get $result errors]]]"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![info exists env(SIGNOFF_DIR)] || [llength $argv] != 1} {
+        puts stderr "usage: SIGNOFF_DIR=RUN tclsh post_frames.tcl PACKETS"
+        exit 1
+    }
+    if {[catch {report $env(SIGNOFF_DIR) [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
