@@ -23,7 +23,7 @@ RSYNC sync_s sync 1k
 set num_threads=1
 save v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(ready) v(event)
 + v(vdd) v(vsw) i(VDD) i(VSW) v(xch.out)
-tran 100n 782u 0 50n uic
+tran 100n 782u uic
 
 * count of each frame, read 1 us after its closing edge
 meas tran supply find v(vdd) at=780u

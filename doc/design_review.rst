@@ -47,3 +47,18 @@ The channel's plan was reviewed before any circuit was drawn, by readers who had
      - moderate
      - The estimate includes them, and faults are aimed at short benches.
      - CI wall time in the README
+   * - S1
+     - Noise sampled into the dark memory is missing from the dark-residual budget. The write switch freezes the noise on G, and C_AZ is sampled twice. ngspice devices are silent in transient, so darkres cannot show it.
+     - serious
+     - Not fixed yet. The darknoise bench estimates it with .noise and finds 38.9 pA rms at 4 nA and ss_cold (117 pA at 3 sigma), four times the kT/C estimate, because the copier's own noise and the OTA's are frozen with it. Less write-loop bandwidth at the end of the write, a copier at lower gm/I and a quieter OTA are the directions to try.
+     - darknoise bench (dark_noise row of the project's configuration), open in signoff/pending
+   * - S2
+     - Rows that the specification binds on the extracted core (lossless reset, dark residual) are judged on the schematic only. A coupling of 1 fF from OUT to G moves G by 0.33 mV at hold, about 46 pA at 0 C.
+     - serious
+     - The core is not drawn yet. When it is, it gets its own configuration of kind analog, the extracted core runs inside the transistor channel in lossless and darkres at every corner, and OUT-to-G coupling joins the gate-error budget.
+     - open in signoff/pending (core_layout)
+   * - S3
+     - A SYNC pulse several clocks wide, read as a level at each clock, moves the restarted count to COUNT on the second clock and the frame is lost.
+     - moderate
+     - The frame boundary is the rising edge of SYNC, synchronised by two flip-flops and detected once. SYNC must stay high and low for at least two clock periods.
+     - controller testbench with 1-clock and 300 ns SYNC pulses (rtl.test); the frames and lossless benches drive 300 ns SYNC pulses

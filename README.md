@@ -30,7 +30,24 @@ igu-chargecount is one readout channel for a direct-conversion CdTe X-ray pixel 
 | Channel | circuits/channel.spice | the analog top, with input inverters for the logic's controls |
 | Frame controller | rtl/chargecount_ctrl.sv | calibration sequence, synchronisers and the saturating 10-bit counter |
 
-RESULTS
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/chargecount.toml BENCH --corner tt` on this commit. The other corners and the extracted core are not signed off yet, and signoff/pending lists them.
+
+| Row | Limit | Figure | Bench |
+|---|---|---|---|
+| frame_counts: worst frame count error at 0.5, 2 and 5 nA | at most 1 count | FRAMES_ERROR | frames |
+| power: both rails over the 5 nA frame | at most 1.5 uW | FRAMES_POWER | frames |
+| lossless: charge per event over 2 to 5 nA against 0.5 to 2 nA | at most 1% | 0.57% (15.33 fC over 0.5 to 2 nA, 15.42 fC over 2 to 5 nA) | lossless |
+| counting: frame count at 2 nA | at most 1 count | 0.20 (26 counts against 26.2) | lossless |
+| dark_residual at 0.5 and 4 nA, 1 ms after hold | at most 120 pA (stretch 40) | 1.95 and 21.7 pA | darkres |
+| dark_residual_mismatch at 4 nA, 4 samples | at most 120 pA | 20.4 to 21.2 pA | darkres |
+| startup at 0.5 and 4 nA dark | at most 200 us | 167.1 us (net current 1.7 and 15.4 pA) | startup |
+| ctia_phase_margin, Creset on and off IN | at least 55 deg | 64.4 deg (72.0 with Creset on), OTA gain 76.8 dB | ctia_loop |
+| write_loop_phase_margin at 0.5 and 4 nA | at least 45 deg | 85.1 and 67.1 deg | write_loop |
+| dark_noise (the project's own row): sampled noise at 3 sigma, 4 nA | at most 18 pA | 116 pA, missed | darknoise |
+
+The dark_noise row is the project's own. The darknoise bench estimates with .noise the noise that the write switch freezes on the copier's gate and that the auto-zero freezes on C_AZ, since ngspice devices are silent in transient. It finds 38.7 pA rms at 4 nA, so the dark-residual budget does not hold yet once noise is counted.
 
 ## Use
 
