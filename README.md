@@ -32,12 +32,12 @@ igu-chargecount is one readout channel for a direct-conversion CdTe X-ray pixel 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/chargecount.toml BENCH --corner tt` on this commit. The other corners and the extracted core are not signed off yet, and signoff/pending lists them.
+Every figure below comes from the schematic (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/chargecount.toml BENCH --corner tt` on this commit. The charge per event is the channel's own, so it includes Creset's 101.7 fF and the switches' injection. Its error against 15 fC does not bind before trim.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
-| frame_counts: worst frame count error at 0.5, 2 and 5 nA | at most 1 count | FRAMES_ERROR | frames |
-| power: both rails over the 5 nA frame | at most 1.5 uW | FRAMES_POWER | frames |
+| frame_counts: worst frame count error at 0.5, 2 and 5 nA | at most 1 count | 0.31 (6, 26 and 69 counts against 6.31, 25.69 and 69.00) | frames |
+| power: both rails over the 5 nA frame | at most 1.5 uW | 1.18 uW | frames |
 | lossless: charge per event over 2 to 5 nA against 0.5 to 2 nA | at most 1% | 0.57% (15.33 fC over 0.5 to 2 nA, 15.42 fC over 2 to 5 nA) | lossless |
 | counting: frame count at 2 nA | at most 1 count | 0.20 (26 counts against 26.2) | lossless |
 | dark_residual at 0.5 and 4 nA, 1 ms after hold | at most 120 pA (stretch 40) | 1.95 and 21.7 pA | darkres |
@@ -47,11 +47,13 @@ Every figure below comes from the schematic (no block is drawn yet), at the typi
 | write_loop_phase_margin at 0.5 and 4 nA | at least 45 deg | 85.1 and 67.1 deg | write_loop |
 | dark_noise (the project's own row): sampled noise at 3 sigma, 4 nA | at most 18 pA | 116 pA, missed | darknoise |
 
+The same benches were run once at ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C). Every specification row above held there on the schematic (worst dark residual 27.4 pA at ss_cold and 4 nA, worst phase margin 65.2 deg, lossless 0.61% at ff_hot), except the lossless record at ss_cold, where ngspice stops with "timestep too small" at 547 us, so that corner has no figure yet. signoff/pending lists it.
+
 The dark_noise row is the project's own. The darknoise bench estimates with .noise the noise that the write switch freezes on the copier's gate and that the auto-zero freezes on C_AZ, since ngspice devices are silent in transient. It finds 38.7 pA rms at 4 nA, so the dark-residual budget does not hold yet once noise is counted.
 
 ## Use
 
-    make typ      # whole channel at tt: power-up, calibration, 200 us frames at 0.5, 2 and 5 nA
+    make typ      # whole channel at tt: power-up, calibration, 200 us frames at 0.5, 2 and 5 nA (about 45 minutes)
     make test     # what CI runs: unit tests, then signoff on every configuration
 
 The project needs ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib, and the sign-off command `signoff`. signoff judges the benches against the specification's rows, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row and every part not built yet, with its reason.
