@@ -27,7 +27,9 @@ XRESET 0 in vref vth phid phia resetnet
 XCMP vdd 0 out vth compout vbn vbp comparator
 * detector
 CDET in 0 200f
-* HV switch of the dark memory, not yet drawn
+* the dark memory's write switch, open in acquisition: its drain junction
+* and overlap on OUT, estimated (darkmem is left out to keep G's held level
+* out of the operating point)
 CHV out 0 3f
 
 * An integrator has no DC operating point. These 1 TOhm paths give it one,

@@ -3,7 +3,7 @@
 .subckt darkmem VDD VSS VSW IN OUT SAMPLE SAMPLE_B VBC
 
 * copier, sourcing the held dark current into IN
-* W/L 1/20 keeps it near 0.4 nA at VGS = 0 (ff, 70 C), below the least
+* W/L 1/20 passes about 0.5 nA at VGS = 0 (ff, 70 C), level with the least
 * dark current; 0.45 um2 of thin gate tunnels under 0.1 pA at 4 nA, tt
 XMC D G IN VSS sg13_lv_nmos w=0.15u l=3u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 

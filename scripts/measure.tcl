@@ -396,3 +396,24 @@ proc measure::quiet_slope {times values events t0 t1 settle} {
     }
     return [dict create slope [slope $xs $ys] seconds $best]
 }
+
+# Run a post-script's report on the run folder that signoff names, when
+# SCRIPT is the one tclsh was started with. Command-line words go to the
+# report one by one, or as one list with ARGUMENTS set to list. Any error
+# exits 1, so that a measurement that fails never reads as a pass.
+proc measure::main {script {arguments words}} {
+    global argv0 argv env
+    if {![info exists argv0] || [file normalize $argv0] ne [file normalize $script]} {
+        return
+    }
+    set name [file rootname [file tail $script]]
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "$name: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    set words [expr {$arguments eq "list" ? [list $argv] : $argv}]
+    if {[catch {uplevel #0 [list report $env(SIGNOFF_DIR) {*}$words]} message]} {
+        puts stderr "$name: $message"
+        exit 1
+    }
+}

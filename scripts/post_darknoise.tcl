@@ -59,13 +59,4 @@ proc report {folder} {
     puts "noise_3sigma_pa = [format %.2f [expr {3 * $total * 1e12}]]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post_darknoise: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {report $env(SIGNOFF_DIR)} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+measure::main [info script]

@@ -30,13 +30,4 @@ proc report {folder packets} {
     puts "count_error = [format %.4f [measure::worst [dict get $result errors]]]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)] || [llength $argv] != 1} {
-        puts stderr "usage: SIGNOFF_DIR=RUN tclsh post_frames.tcl PACKETS"
-        exit 1
-    }
-    if {[catch {report $env(SIGNOFF_DIR) [lindex $argv 0]} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+measure::main [info script]

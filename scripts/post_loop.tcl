@@ -35,13 +35,4 @@ proc report {folder names} {
     puts "unity_gain_hz = [format %.6g [dict get $worst unity_hz]]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post_loop: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {report $env(SIGNOFF_DIR) $argv} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+measure::main [info script] list

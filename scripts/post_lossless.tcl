@@ -47,13 +47,4 @@ proc report {folder} {
     puts "count_error = [format %.4f [expr {abs($count - $expected)}]]"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post_lossless: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {report $env(SIGNOFF_DIR)} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+measure::main [info script]

@@ -64,13 +64,4 @@ proc sample {times values at} {
     error "post_startup: no sample at $at s"
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "post_startup: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {report $env(SIGNOFF_DIR)} message]} {
-        puts stderr $message
-        exit 1
-    }
-}
+measure::main [info script]

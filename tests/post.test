@@ -236,4 +236,36 @@ test startup-3 {a run where READY never rises fails} -body {
     figures post_startup.tcl [run_folder startup3 [list startup.txt "supply 1.2\n" ready.dat " time v(ready) v(out) v(event)\n0 0 0.35 0\n1e-6 0 0.35 0\n"]]
 } -returnCodes error -match glob -result {*never rises*}
 
+# Command line: a post-script that can't run must exit non-zero
+proc post_exit {script args} {
+    global env
+    set saved [array get env SIGNOFF_DIR]
+    unset -nocomplain env(SIGNOFF_DIR)
+    foreach {name value} $args {
+        set env($name) $value
+    }
+    set code [catch {exec tclsh [file join $::root scripts $script] >@stdout 2>@stderr} message]
+    unset -nocomplain env(SIGNOFF_DIR)
+    array set env $saved
+    return $code
+}
+
+test main-1 {a post-script without SIGNOFF_DIR exits non-zero} -body {
+    post_exit post_darkres.tcl
+} -result 1
+
+test main-2 {a post-script whose run folder is empty exits non-zero} -body {
+    post_exit post_lossless.tcl SIGNOFF_DIR [run_folder empty {}]
+} -result 1
+
+test main-3 {the frames post-script without its packets exits non-zero} -body {
+    post_exit post_frames.tcl SIGNOFF_DIR [run_folder empty2 {}]
+} -result 1
+
+# Remove the scratch run folders
+foreach folder [glob -nocomplain -directory [temporaryDirectory] -type d *] {
+    file delete -force $folder
+}
+file delete -force [file join [temporaryDirectory] packets.inc]
+
 cleanupTests

@@ -32,7 +32,7 @@ igu-chargecount is one readout channel for a direct-conversion CdTe X-ray pixel 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C), from `signoff sim signoff/chargecount.toml BENCH --corner tt` on this commit. The charge per event is the channel's own, so it includes Creset's 101.7 fF and the switches' injection. Its error against 15 fC does not bind before trim.
+Every figure below comes from the schematic (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C), from `signoff sim` of each bench at tt with this configuration, and the CI run below gave the same figures. The charge per event is the channel's own, so it includes Creset's 101.7 fF and the switches' injection. Its error against 15 fC does not bind before trim.
 
 | Row | Limit | Figure | Bench |
 |---|---|---|---|
