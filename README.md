@@ -56,6 +56,6 @@ The dark_noise row is the project's own. The darknoise bench estimates with .noi
     make typ      # whole channel at tt: power-up, calibration, 200 us frames at 0.5, 2 and 5 nA (30 to 45 minutes)
     make test     # what CI runs: unit tests, then signoff on every configuration
 
-`bash .ci/run` in a fresh clone on 8 cores took 33 minutes of wall time and 96 CPU minutes and ended in SIGNOFF OPEN. Most of that is the frames bench on one core, because every deck uses first-order gear for now (see doc/notes/channel-timestep.md).
+`bash .ci/run` in a fresh clone on 8 cores took 33 and 39 minutes of wall time (96 and 123 CPU minutes) in two runs, and ended in SIGNOFF OPEN both times. Most of that is the frames bench on one core, because every deck uses first-order gear for now (see doc/notes/channel-timestep.md).
 
 The project needs ngspice 45, Icarus Verilog 13, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib, and the sign-off command `signoff`. signoff judges the benches against the specification's rows, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row and every part not built yet, with its reason.
