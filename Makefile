@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typ test unit clean
+.PHONY: all rtl typ corners mismatch test unit clean
 
 all: rtl
 
@@ -17,6 +17,13 @@ build/rtl/chargecount_ctrl.vvp: rtl/chargecount_ctrl.sv
 # Whole channel at typical: power-up, calibration, then 200 us frames
 typ: rtl
 	$(SIGNOFF) sim signoff/chargecount.toml frames --corner tt
+
+# Crossings of the ranges and mismatch samples, outside CI
+corners: rtl
+	tclsh scripts/sweep.tcl corners
+
+mismatch: rtl
+	tclsh scripts/sweep.tcl mismatch
 
 # Unit tests of the measurements, the packet source and the logic
 unit: rtl

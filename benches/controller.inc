@@ -1,6 +1,6 @@
 * Frame controller in Icarus
 
-.subckt controller VDD VSS RST_N SYNC EVENT AZ SAMPLE DUMP_EN READY
+.subckt controller VDD VSS RST_N SYNC EVENT AZ SAMPLE SLOW CLR DUMP_EN READY
 + C0 C1 C2 C3 C4 C5 C6 C7 C8 C9
 
 * Slice the inputs at half supply
@@ -23,13 +23,13 @@ vclock_control clock_control VSS 0
 * Pins follow the module's port order and a vector's bits go most
 * significant first.
 alogic [clk_d rst_n_d sync_d event_d]
-+ [az_d sample_d dump_d ready_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
++ [az_d sample_d slow_d clr_d dump_d ready_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + frame_logic
 .model frame_logic d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/rtl/chargecount_ctrl.vvp"] delay=100p
 
 * Drive the analog side
-adrive [az_d sample_d dump_d] [az_raw sample_raw dump_raw] driver
+adrive [az_d sample_d slow_d clr_d dump_d] [az_raw sample_raw slow_raw clr_raw dump_raw] driver
 aread [ready_d c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d]
 + [%vd(READY VSS) %vd(C0 VSS) %vd(C1 VSS) %vd(C2 VSS) %vd(C3 VSS) %vd(C4 VSS)
 + %vd(C5 VSS) %vd(C6 VSS) %vd(C7 VSS) %vd(C8 VSS) %vd(C9 VSS)] driver
@@ -40,6 +40,8 @@ aread [ready_d c0_d c1_d c2_d c3_d c4_d c5_d c6_d c7_d c8_d c9_d]
 * Size 1 cells are enough, because each control drives one input inverter.
 xaz AZ az_raw VDD VSS sg13g2_buf_1
 xsample SAMPLE sample_raw VDD VSS sg13g2_buf_1
+xslow SLOW slow_raw VDD VSS sg13g2_buf_1
+xclr CLR clr_raw VDD VSS sg13g2_buf_1
 xdump DUMP_EN dump_raw VDD VSS sg13g2_buf_1
 
 * Receive EVENT in a standard cell, its load in the chip

@@ -11,26 +11,30 @@ RREF vref_source vref 1k
 VTHS vth_source 0 0.5
 RTH vth_source vth 1k
 
-* controls: auto-zero open, Creset on IN
+* controls: auto-zero and clear open, Creset on IN
 VAZ az_source 0 0
 RAZ az_source az 1k
 VAZB azb_source 0 {vdd}
 RAZB azb_source azb 1k
+VCLR clr_source 0 0
+RCLR clr_source clr 1k
+VCLRB clrb_source 0 {vdd}
+RCLRB clrb_source clrb 1k
 VPD phid_source 0 {vdd}
 RPD phid_source phid 1k
 VPA phia_source 0 0
 RPA phia_source phia 1k
 
 * channel around the CTIA
-XDUT vdd 0 in out vref az azb n ng vbp vbpc vbn vbnc ctia
+XDUT vdd 0 in out vref az azb clr clrb n ng vbp vbpc vbn vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
 XCMP vdd 0 out vth compout vbn vbp comparator
 * detector
 CDET in 0 200f
-* the dark memory's write switch, open in acquisition: its drain junction
-* and overlap on OUT, estimated (darkmem is left out to keep G's held level
-* out of the operating point)
-CHV out 0 3f
+* the dark memory's write and loop-capacitor switches, open in acquisition:
+* their drain junctions and overlaps on OUT, estimated (darkmem is left out
+* to keep G's held level out of the operating point)
+CHV out 0 5f
 
 * An integrator has no DC operating point. These 1 TOhm paths give it one,
 * as in auto-zero, and leave the loop gain alone above a few Hz.

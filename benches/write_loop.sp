@@ -15,20 +15,32 @@ IBIAS vdd ibias 100n
 CDET in 0 200f
 IDARK in 0 {idark}
 
-* controls held in the write: AZ low, SAMPLE high, reset idle
+* controls held in the write: AZ and CLR low, SAMPLE high, reset idle;
+* SLOW is stepped by the control block
+.param slow=0
 VAZ az 0 0
 VAZB azb 0 {vdd}
+VCLR clr 0 0
+VCLRB clrb 0 {vdd}
 VSAMPLE sample 0 {vdd}
 VSAMPLEB sampleb 0 0
+VSLOW slowsw 0 {vdd*slow}
+VSLOWB slowswb 0 {vdd*(1-slow)}
 VPHID phid 0 0
 VPHIA phia 0 {vdd}
 
 * blocks of the core, OUT split at the write switch
 XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc bias
-XCTIA vdd 0 in outa vref az azb n n vbp vbpc vbn vbnc ctia
+XCTIA vdd 0 in outa vref az azb clr clrb n n vbp vbpc vbn vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
-XDARK vdd 0 vsw in outb sample sampleb vbc darkmem
+XDARK vdd 0 vsw in outb vref sample sampleb slowsw slowswb vbc darkmem
 XCOMP vdd 0 outa vth comp vbn vbp comparator
+
+* estimated wire loads of the drawn core
+CWIN in 0 5f
+CWOUT outa 0 5f
+CWN n 0 2f
+CWG xdark.g 0 2f
 
 * DC paths for the integrator's operating point only: 1 TOhm across
 * Cint and C_AZ sets the write's balance within 1 pA and moves the loop
@@ -46,23 +58,35 @@ IINJ 0 outb DC 0 AC 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-print v(outa) v(in) v(xdark.g) v(xdark.d)
 
-* voltage injection
-alter @vinj[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 10 100meg
-let tv = -v(outa) / v(outb)
+* loop gain with Cint alone, then with the loop capacitor on IN
+foreach state 0 1
+  alterparam slow = $state
+  reset
+  op
+  print v(outa) v(in) v(xdark.g) v(xdark.d) v(vbc) v(vdd)
 
-* current injection
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 10 100meg
-let ti = i(vinj) / (1 - i(vinj))
+  * voltage injection
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 20 10 100meg
+  let tv = -v(outa) / v(outb)
+  set voltage_plot = $curplot
 
-let tv = ac1.tv
-wrdata loop_write.dat tv ti
+  * current injection
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 10 100meg
+  let ti = i(vinj) / (1 - i(vinj))
+
+  let tv = {$voltage_plot}.tv
+  if $state = 0
+    wrdata loop_write.dat tv ti
+  else
+    wrdata loop_slow.dat tv ti
+  end
+end
+rusage time
 .endc
 
 .end

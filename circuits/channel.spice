@@ -1,11 +1,11 @@
 * Readout channel
 
-.subckt channel VDD VSS VSW IN VREF VTH IBIAS AZ SAMPLE DUMP_EN EVENT
+.subckt channel VDD VSS VSW IN VREF VTH IBIAS AZ SAMPLE SLOW CLR DUMP_EN EVENT
 
 XBIAS VDD VSS IBIAS VBP VBPC VBN VBNC VBC bias
 
-XCORE VDD VSS VSW IN OUT VREF VTH AZI AZB SAMPLEI SAMPLEB PHI_D PHI_A
-+ VBP VBPC VBN VBNC VBC core
+XCORE VDD VSS VSW IN OUT VREF VTH AZI AZB CLRI CLRB SAMPLEI SAMPLEB SLOWI SLOWB
++ PHI_D PHI_A VBP VBPC VBN VBNC VBC core
 
 XCOMP VDD VSS OUT VTH COMP VBN VBP comparator
 
@@ -16,6 +16,10 @@ XAZ1 AZB AZ VDD VSS inverter
 XAZ2 AZI AZB VDD VSS inverter
 XSA1 SAMPLEB SAMPLE VDD VSS inverter
 XSA2 SAMPLEI SAMPLEB VDD VSS inverter
+XSL1 SLOWB SLOW VDD VSS inverter
+XSL2 SLOWI SLOWB VDD VSS inverter
+XCL1 CLRB CLR VDD VSS inverter
+XCL2 CLRI CLRB VDD VSS inverter
 XDE1 DUMPB DUMP_EN VDD VSS inverter
 XDE2 DUMPI DUMPB VDD VSS inverter
 

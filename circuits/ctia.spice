@@ -1,6 +1,6 @@
 * Charge integrator
 
-.subckt ctia VDD VSS IN OUT VREF AZ AZ_B N NG VBP VBPC VBN VBNC
+.subckt ctia VDD VSS IN OUT VREF AZ AZ_B CLR CLR_B N NG VBP VBPC VBN VBNC
 
 * N and NG are one net in the core, apart here only to break the loop
 
@@ -55,9 +55,13 @@ XSN3 MID AZ_B VREF VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u p
 * IN to VREF: same size as the switch on N, equal charge
 XSI IN AZ VREF VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
-* wire loads
-XCW1 IN VSS cparasitic c=5f
-XCW2 OUT VSS cparasitic c=5f
-XCW3 N VSS cparasitic c=2f
+* hold clear
+* A T switch across Cint empties it at hold while C_AZ keeps the one offset
+* sample of the reset, so the OTA as a follower returns IN to its level of
+* the write. The middle node sits at VREF while CLR is low, so neither side
+* leaks across Cint in acquisition.
+XSC1 OUT CLR CMID VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XSC2 CMID CLR IN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XSC3 CMID CLR_B VREF VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 .ends ctia

@@ -8,6 +8,8 @@ module chargecount_ctrl (
     input  logic       event_in,
     output logic       az,
     output logic       sample,
+    output logic       slow,
+    output logic       clr,
     output logic       dump_en,
     output logic       ready,
     output logic [9:0] count
@@ -17,8 +19,10 @@ module chargecount_ctrl (
     // rst_n high
     localparam logic [10:0] SAMPLE_START = 11'd50;
     localparam logic [10:0] WRITE_START  = 11'd100;
+    localparam logic [10:0] SLOW_START   = 11'd1200;
     localparam logic [10:0] HOLD_START   = 11'd1400;
-    localparam logic [10:0] HOLD_AZ      = 11'd1450;
+    localparam logic [10:0] SLOW_END     = 11'd1410;
+    localparam logic [10:0] CLEAR_START  = 11'd1450;
     localparam logic [10:0] ACQUIRE      = 11'd1550;
 
     // The timer first steps two edges after rst_n is seen high, behind the
@@ -64,17 +68,21 @@ module chargecount_ctrl (
     end
 
     // Decode the phase outputs into registers, so the analog side never
-    // sees a decoder glitch
+    // sees a decoder glitch. The loop capacitor leaves IN 1 us after the
+    // write switch opens, so that G is frozen while the loop is narrow.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             az      <= 1'b1;
             sample  <= 1'b0;
+            slow    <= 1'b0;
+            clr     <= 1'b0;
             dump_en <= 1'b0;
             ready   <= 1'b0;
         end else begin
-            az      <= (elapsed_next < WRITE_START) ||
-                       (elapsed_next >= HOLD_AZ && elapsed_next < ACQUIRE);
+            az      <= (elapsed_next < WRITE_START);
             sample  <= (elapsed_next >= SAMPLE_START) && (elapsed_next < HOLD_START);
+            slow    <= (elapsed_next >= SLOW_START) && (elapsed_next < SLOW_END);
+            clr     <= (elapsed_next >= CLEAR_START) && (elapsed_next < ACQUIRE);
             dump_en <= (elapsed_next == ACQUIRE);
             ready   <= (elapsed_next == ACQUIRE);
         end

@@ -179,38 +179,6 @@ test lossless-3 {a step with too few events fails} -body {
     figures post_lossless.tcl $folder
 } -returnCodes error -match glob -result {*three or more events*}
 
-# Dark residual: OUT ramps at (test + residual) / 100 fF, with one dump
-proc ramp {residual} {
-    set text " time v(out) v(event)\n"
-    set out 0.35
-    set previous 0.0
-    foreach {start stop current} {0 40e-6 0.5e-9 40e-6 80e-6 1e-9} {
-        for {set t $start} {$t < $stop} {set t [expr {$t + 0.25e-6}]} {
-            set out [expr {$out + ($current + $residual) / 100e-15 * 0.25e-6}]
-            set event 0.0
-            if {$out > 0.5} {
-                set out [expr {$out - 0.15}]
-                set event 1.2
-            }
-            append text "$t $out $event\n"
-        }
-    }
-    return $text
-}
-
-test darkres-1 {a known residual of either sign} -body {
-    set tests "supply 1.2\ntest 0 40e-6 0.5e-9\ntest 40e-6 80e-6 1e-9\n"
-    set positive [figures post_darkres.tcl [run_folder darkres1 [list tests.txt $tests out.dat [ramp 30e-12]]]]
-    set negative [figures post_darkres.tcl [run_folder darkres2 [list tests.txt $tests out.dat [ramp -30e-12]]]]
-    list [near [dict get $positive residual_signed_pa] 30 1] [near [dict get $negative residual_signed_pa] -30 1] \
-        [near [dict get $negative residual_pa] 30 1] [near [dict get $positive cint_ff] 100 1]
-} -result {1 1 1 1}
-
-test darkres-2 {a single test window fails} -body {
-    set tests "supply 1.2\ntest 0 40e-6 0.5e-9\n"
-    figures post_darkres.tcl [run_folder darkres3 [list tests.txt $tests out.dat [ramp 0]]]
-} -returnCodes error -match glob -result {*two test windows*}
-
 # Start-up: READY at 167 us, then OUT drifts at the given net current
 proc startup_record {net} {
     set text " time v(ready) v(out) v(event)\n"
@@ -236,7 +204,8 @@ test startup-3 {a run where READY never rises fails} -body {
     figures post_startup.tcl [run_folder startup3 [list startup.txt "supply 1.2\n" ready.dat " time v(ready) v(out) v(event)\n0 0 0.35 0\n1e-6 0 0.35 0\n"]]
 } -returnCodes error -match glob -result {*never rises*}
 
-# Command line: a post-script that can't run must exit non-zero
+# Command line: a post-script that can't run must exit non-zero and say
+# why on its error output, which the test keeps
 proc post_exit {script args} {
     global env
     set saved [array get env SIGNOFF_DIR]
@@ -244,23 +213,25 @@ proc post_exit {script args} {
     foreach {name value} $args {
         set env($name) $value
     }
-    set code [catch {exec tclsh [file join $::root scripts $script] >@stdout 2>@stderr} message]
+    set code [catch {exec tclsh [file join $::root scripts $script] 2>@1} message]
     unset -nocomplain env(SIGNOFF_DIR)
     array set env $saved
-    return $code
+    return [list $code [lindex [split $message "\n"] 0]]
 }
 
 test main-1 {a post-script without SIGNOFF_DIR exits non-zero} -body {
-    post_exit post_darkres.tcl
-} -result 1
+    post_exit post_lossless.tcl
+} -result {1 {post_lossless: SIGNOFF_DIR is not set}}
 
 test main-2 {a post-script whose run folder is empty exits non-zero} -body {
-    post_exit post_lossless.tcl SIGNOFF_DIR [run_folder empty {}]
-} -result 1
+    lassign [post_exit post_lossless.tcl SIGNOFF_DIR [run_folder empty {}]] code message
+    list $code [string match "*no record file*" $message]
+} -result {1 1}
 
 test main-3 {the frames post-script without its packets exits non-zero} -body {
-    post_exit post_frames.tcl SIGNOFF_DIR [run_folder empty2 {}]
-} -result 1
+    lassign [post_exit post_frames.tcl SIGNOFF_DIR [run_folder empty2 {}]] code message
+    list $code [string match "post_frames: *" $message]
+} -result {1 1}
 
 # Remove the scratch run folders
 foreach folder [glob -nocomplain -directory [temporaryDirectory] -type d *] {

@@ -8,8 +8,10 @@ module chargecount_ctrl_tb;
     // Sequence points in clocks after the first edge that sees rst_n high
     localparam int SAMPLE_START = 50;
     localparam int WRITE_START  = 100;
+    localparam int SLOW_START   = 1200;
     localparam int HOLD_START   = 1400;
-    localparam int HOLD_AZ      = 1450;
+    localparam int SLOW_END     = 1410;
+    localparam int CLEAR_START  = 1450;
     localparam int ACQUIRE      = 1550;
 
     logic       clk = 1'b0;
@@ -18,6 +20,8 @@ module chargecount_ctrl_tb;
     logic       event_in = 1'b0;
     logic       az;
     logic       sample;
+    logic       slow;
+    logic       clr;
     logic       dump_en;
     logic       ready;
     logic [9:0] count;
@@ -35,6 +39,8 @@ module chargecount_ctrl_tb;
         .event_in(event_in),
         .az(az),
         .sample(sample),
+        .slow(slow),
+        .clr(clr),
         .dump_en(dump_en),
         .ready(ready),
         .count(count)
@@ -45,13 +51,13 @@ module chargecount_ctrl_tb;
     always @(posedge clk) edge_index++;
 
     // Reduce with XOR because Icarus misreads $isunknown of a concatenation
-    function automatic bit has_unknown(input logic [13:0] outputs);
+    function automatic bit has_unknown(input logic [15:0] outputs);
         return (^outputs) === 1'bx;
     endfunction
 
     // Count cycles with an unknown output
     always @(negedge clk)
-        if (watch_unknown && has_unknown({az, sample, dump_en, ready, count}))
+        if (watch_unknown && has_unknown({az, sample, slow, clr, dump_en, ready, count}))
             unknown_outputs++;
 
     task automatic check(input bit ok, input string name, input string detail);
@@ -98,19 +104,23 @@ module chargecount_ctrl_tb;
     // Record the edge of each output transition
     int az_edges[$];
     int sample_edges[$];
+    int slow_edges[$];
+    int clr_edges[$];
     int dump_edges[$];
     int ready_edges[$];
-    logic [3:0] last_phase;
+    logic [5:0] last_phase;
     bit record_phase = 1'b0;
 
     always @(negedge clk) begin
         if (record_phase) begin
-            if (az !== last_phase[3])      az_edges.push_back(edge_index);
-            if (sample !== last_phase[2])  sample_edges.push_back(edge_index);
+            if (az !== last_phase[5])      az_edges.push_back(edge_index);
+            if (sample !== last_phase[4])  sample_edges.push_back(edge_index);
+            if (slow !== last_phase[3])    slow_edges.push_back(edge_index);
+            if (clr !== last_phase[2])     clr_edges.push_back(edge_index);
             if (dump_en !== last_phase[1]) dump_edges.push_back(edge_index);
             if (ready !== last_phase[0])   ready_edges.push_back(edge_index);
         end
-        last_phase = {az, sample, dump_en, ready};
+        last_phase = {az, sample, slow, clr, dump_en, ready};
     end
 
     // List the transition edges of one output against reset release
@@ -121,6 +131,10 @@ module chargecount_ctrl_tb;
             foreach (az_edges[i]) text = {text, $sformatf(" %0d", az_edges[i] - first)};
         else if (name == "sample")
             foreach (sample_edges[i]) text = {text, $sformatf(" %0d", sample_edges[i] - first)};
+        else if (name == "slow")
+            foreach (slow_edges[i]) text = {text, $sformatf(" %0d", slow_edges[i] - first)};
+        else if (name == "clr")
+            foreach (clr_edges[i]) text = {text, $sformatf(" %0d", clr_edges[i] - first)};
         else if (name == "dump_en")
             foreach (dump_edges[i]) text = {text, $sformatf(" %0d", dump_edges[i] - first)};
         else
@@ -205,15 +219,15 @@ module chargecount_ctrl_tb;
 
         // Check outputs held in reset
         #1;
-        check({az, sample, dump_en, ready, count} === {4'b1000, 10'd0},
+        check({az, sample, slow, clr, dump_en, ready, count} === {6'b100000, 10'd0},
               "outputs defined before the first clock",
-              $sformatf("az %b sample %b dump_en %b ready %b count %b",
-                        az, sample, dump_en, ready, count));
+              $sformatf("az %b sample %b slow %b clr %b dump_en %b ready %b count %b",
+                        az, sample, slow, clr, dump_en, ready, count));
         after_edges(10);
-        check({az, sample, dump_en, ready, count} === {4'b1000, 10'd0},
+        check({az, sample, slow, clr, dump_en, ready, count} === {6'b100000, 10'd0},
               "outputs defined in reset with the clock running",
-              $sformatf("az %b sample %b dump_en %b ready %b count %b",
-                        az, sample, dump_en, ready, count));
+              $sformatf("az %b sample %b slow %b clr %b dump_en %b ready %b count %b",
+                        az, sample, slow, clr, dump_en, ready, count));
 
         // Send events during calibration, none may count
         fork
@@ -223,10 +237,10 @@ module chargecount_ctrl_tb;
                 record_phase = 1'b1;
                 @(posedge clk);
                 #40;
-                check(!has_unknown({az, sample, dump_en, ready, count}),
+                check(!has_unknown({az, sample, slow, clr, dump_en, ready, count}),
                       "outputs defined one clock after reset release",
-                      $sformatf("az %b sample %b dump_en %b ready %b count %b",
-                                az, sample, dump_en, ready, count));
+                      $sformatf("az %b sample %b slow %b clr %b dump_en %b ready %b count %b",
+                                az, sample, slow, clr, dump_en, ready, count));
                 watch_unknown = 1'b1;
             end
             begin
@@ -245,19 +259,25 @@ module chargecount_ctrl_tb;
         check(sample_edges.size() == 2 && sample_edges[0] - first == SAMPLE_START,
               "sample rises 5 us after reset release",
               edges_text("sample", first));
-        check(az_edges.size() == 3 && az_edges[0] - first == WRITE_START,
-              "az falls 10 us after reset release",
+        check(az_edges.size() == 1 && az_edges[0] - first == WRITE_START,
+              "az falls 10 us after reset release, once",
               edges_text("az", first));
         check(sample_edges.size() == 2
               && sample_edges[1] - az_edges[0] == HOLD_START - WRITE_START,
               "dark write lasts 130 us",
               edges_text("sample", first));
-        check(az_edges.size() == 3 && az_edges[1] - sample_edges[1] == HOLD_AZ - HOLD_START,
-              "hold without az lasts 5 us",
-              edges_text("az", first));
-        check(az_edges.size() == 3 && az_edges[2] - az_edges[1] == ACQUIRE - HOLD_AZ,
-              "hold with az lasts 10 us",
-              edges_text("az", first));
+        check(slow_edges.size() == 2 && slow_edges[0] - az_edges[0] == SLOW_START - WRITE_START,
+              "loop capacitor joins 110 us into the write",
+              edges_text("slow", first));
+        check(slow_edges.size() == 2 && slow_edges[1] - sample_edges[1] == SLOW_END - HOLD_START,
+              "loop capacitor leaves 1 us after the write switch opens",
+              edges_text("slow", first));
+        check(clr_edges.size() == 2 && clr_edges[0] - sample_edges[1] == CLEAR_START - HOLD_START,
+              "hold without clear lasts 5 us",
+              edges_text("clr", first));
+        check(clr_edges.size() == 2 && clr_edges[1] - clr_edges[0] == ACQUIRE - CLEAR_START,
+              "clear lasts 10 us and ends at acquisition",
+              edges_text("clr", first));
         check(dump_edges.size() == 1 && dump_edges[0] - first == ACQUIRE,
               "dump_en rises 155 us after reset release",
               edges_text("dump_en", first));
@@ -373,10 +393,10 @@ module chargecount_ctrl_tb;
         watch_unknown = 1'b0;
         rst_n = 1'b0;
         #1;
-        check({az, sample, dump_en, ready, count} === {4'b1000, 10'd0},
+        check({az, sample, slow, clr, dump_en, ready, count} === {6'b100000, 10'd0},
               "reset in acquisition clears the outputs at once",
-              $sformatf("az %b sample %b dump_en %b ready %b count %b",
-                        az, sample, dump_en, ready, count));
+              $sformatf("az %b sample %b slow %b clr %b dump_en %b ready %b count %b",
+                        az, sample, slow, clr, dump_en, ready, count));
         after_edges(3);
         reset_and_acquire(first);
         watch_unknown = 1'b1;

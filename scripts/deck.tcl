@@ -1,0 +1,141 @@
+# Command bench decks
+
+package require Tcl 8.6
+
+namespace eval deck {}
+
+# Read a whole file, failing when it is missing.
+proc deck::read_file {path} {
+    if {![file readable $path]} {
+        error "deck: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Names of the subcircuits that a netlist defines, in lower case.
+proc deck::subcircuits {text} {
+    set names {}
+    foreach {match name} [regexp -all -inline -line -nocase {^\s*\.subckt\s+(\S+)} $text] {
+        lappend names [string tolower $name]
+    }
+    return $names
+}
+
+# Parameters that the header sets, in lower case.
+proc deck::header_parameters {text} {
+    set names {}
+    foreach {match body} [regexp -all -inline -line -nocase {^\s*\.param\s+(.*)$} $text] {
+        foreach {match name} [regexp -all -inline {([A-Za-z_]\w*)\s*=} $body] {
+            lappend names [string tolower $name]
+        }
+    }
+    return $names
+}
+
+# Compose a run deck from a bench template. The header and the netlist
+# come first, because ngspice keeps the first definition of a subcircuit.
+# The template's own copy of a parameter that the header sets is dropped,
+# as is its include of the core once the netlist holds the core. A core
+# without a darkmem subcircuit is an extracted, flat one, so probes into
+# its instances take the flat names (xcore.xdark.g becomes xcore.xdark_g).
+# Includes are made absolute under ROOT, and the logic's image is linked
+# into FOLDER, because ngspice lowers the case of a sim_args path.
+proc deck::compose {template header netlist root folder} {
+    set body [read_file $template]
+    set header_text [read_file $header]
+    set netlist_text [read_file $netlist]
+    set defined [subcircuits $netlist_text]
+    set fixed [header_parameters $header_text]
+    set flat [expr {"core" in $defined && "darkmem" ni $defined}]
+
+    set lines [split $body "\n"]
+    set out [list "[lindex $lines 0]" ".include \"$header\"" ".include \"$netlist\""]
+    foreach line [lrange $lines 1 end] {
+        set trimmed [string trim $line]
+        if {[string equal -nocase $trimmed ".end"]} {
+            continue
+        }
+        if {[regexp -nocase {^\.param\s+([A-Za-z_]\w*)\s*=} $trimmed -> name]
+                && [string tolower $name] in $fixed} {
+            continue
+        }
+        if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $trimmed -> path]} {
+            if {"core" in $defined && [file tail $path] eq "core.spice"} {
+                continue
+            }
+            if {[file pathtype $path] ne "absolute"} {
+                set path [file join $root $path]
+            }
+            if {![file readable $path]} {
+                error "deck: $template includes $path, which is missing"
+            }
+            set line ".include \"$path\""
+        }
+        if {[regexp {sim_args\s*=\s*\[\s*"([^"]+)"} $line -> image]} {
+            set image [string map [list {$ROOT} $root] $image]
+            if {![file readable $image]} {
+                error "deck: the logic image $image is missing"
+            }
+            set link [file join $folder logic.vvp]
+            file delete $link
+            file link -symbolic $link $image
+            regsub {sim_args\s*=\s*\[\s*"[^"]+"} $line {sim_args=["./logic.vvp"} line
+        }
+        if {$flat} {
+            set line [flat_names $line core]
+        }
+        lappend out $line
+    }
+    lappend out ".end"
+    return [join $out "\n"]
+}
+
+# Flatten the probes into the instances of CELL's instance: xcore.xdark.g
+# becomes xcore.xdark_g, as an extracted cell names its inner nets.
+proc deck::flat_names {line cell} {
+    set result ""
+    set rest $line
+    while {[regexp -nocase -indices {(?:^|\W)(x\w*core\.)((?:x[\w\[\]]*\.)+)} $rest -> instance inner]} {
+        lassign $inner start stop
+        append result [string range $rest 0 [expr {$start - 1}]]
+        append result [string map {. _} [string range $rest $start $stop]]
+        set rest [string range $rest [expr {$stop + 1}] end]
+    }
+    return $result$rest
+}
+
+# Run ngspice on DECK in FOLDER, echo its output so that the caller sees
+# every error, and fail on an exit code, an error line or one of the
+# warnings after which ngspice goes on with a wrong value. Returns the
+# output.
+proc deck::simulate {deck folder} {
+    set name [file rootname [file tail $deck]]
+    puts "deck: running $name"
+    set log [file join $folder $name.log]
+    set start [pwd]
+    cd $folder
+    set code [catch {exec ngspice -b $deck >& $log} message]
+    cd $start
+    set output [read_file $log]
+    puts $output
+    if {$code} {
+        error "deck: ngspice stopped on $name: $message"
+    }
+    set fatal {timestep too small|^error|simulation\(s\) aborted|no such vector|failed!|^warning from checkvalid|^warning: (upper|lower) limit|ic on non-existent node}
+    if {[regexp -line -nocase "^.*($fatal).*\$" $output line]} {
+        error "deck: $name: $line"
+    }
+    return $output
+}
+
+# CPU seconds of a run from the closing 'rusage time' line.
+proc deck::analysis_seconds {output} {
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} $output -> seconds]
+            || ![string is double -strict $seconds]} {
+        error "deck: the run printed no analysis time"
+    }
+    return $seconds
+}
