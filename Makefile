@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typ corners mismatch test unit clean
+.PHONY: all rtl typ corners mismatch test unit core clean
 
 all: rtl
 
@@ -28,6 +28,16 @@ mismatch: rtl
 # Unit tests of the measurements, the packet source and the logic
 unit: rtl
 	tclsh tests/all.tcl
+
+# Core layout: Magic builds the GDS, KLayout draws its picture
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+core:
+	mkdir -p build/layout
+	rm -f build/layout/core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	test -s build/layout/core.gds
+	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r layout/render.py
 
 # What CI runs
 test: unit
