@@ -31,10 +31,12 @@ XRESET 0 in vref vth phid phia resetnet
 XCMP vdd 0 out vth compout vbn vbp comparator
 * detector
 CDET in 0 200f
-* the dark memory's write and loop-capacitor switches, open in acquisition:
-* their drain junctions and overlaps on OUT, estimated (darkmem is left out
-* to keep G's held level out of the operating point)
-CHV out 0 5f
+* wire loads of the drawn core, from its extraction, with the dark
+* memory's open switches on OUT (darkmem is left out to keep G's held
+* level out of the operating point)
+CWIN in 0 25f
+CWOUT out 0 17f
+CWN n 0 8f
 
 * An integrator has no DC operating point. These 1 TOhm paths give it one,
 * as in auto-zero, and leave the loop gain alone above a few Hz.

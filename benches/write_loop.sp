@@ -36,11 +36,11 @@ XRESET 0 in vref vth phid phia resetnet
 XDARK vdd 0 vsw in outb vref sample sampleb slowsw slowswb vbc darkmem
 XCOMP vdd 0 outa vth comp vbn vbp comparator
 
-* estimated wire loads of the drawn core
-CWIN in 0 5f
-CWOUT outa 0 5f
-CWN n 0 2f
-CWG xdark.g 0 2f
+* wire loads of the drawn core, from its extraction
+CWIN in 0 25f
+CWOUT outa 0 17f
+CWN n 0 8f
+CWG xdark.g 0 18f
 
 * DC paths for the integrator's operating point only: 1 TOhm across
 * Cint and C_AZ sets the write's balance within 1 pA and moves the loop

@@ -48,4 +48,15 @@ XMP7 VBC VBP SB2 VDD sg13_lv_pmos w=1u l=2u
 XMN15 VBC VBC SB3 VSS sg13_hv_nmos w=6u l=0.5u
 XMN16 SB3 SB3 VSS VSS sg13_hv_nmos w=6u l=0.5u
 
+* decoupling
+* The event path and the dumps kick these lines through gate and overlap
+* capacitance, and the diodes that hold them run at tens of nanoamperes.
+* The capacitors hold each kick under a millivolt and settle it within
+* about 300 ns.
+XCBN VBN VSS cap_cmim w=11.5u l=11.5u
+XCBP VBP VDD cap_cmim w=11.5u l=11.5u
+XCBNC VBNC VSS cap_cmim w=5.77u l=5.77u
+XCBPC VBPC VDD cap_cmim w=5.77u l=5.77u
+XCBI IBIAS VSS cap_cmim w=5.77u l=5.77u
+
 .ends bias
