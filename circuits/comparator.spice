@@ -3,8 +3,8 @@
 .subckt comparator VDD VSS INP INN OUTC VBN VBP
 
 * tail
-* two PMOS units, 50 nA
-XMT TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* two PMOS units as fingers, 50 nA
+XMT TAIL VBP VDD VDD sg13_lv_pmos w=2u l=2u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * input pair
 * PMOS pair in weak inversion at 25 nA each; INP sits on the diode side, so
@@ -23,20 +23,19 @@ XM6 SECOND FIRST VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u p
 * one PMOS unit, 25 nA pull-up
 XM7 SECOND VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* starved inverter
-* The rising edge of SECOND is slow, so the pull-down is held to one NMOS
-* unit, 100 nA, which bounds the current through this stage while it crosses.
-* The falling edge is fast and needs no limit.
-XM9 THIRD SECOND VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XM10 THIRD SECOND STARVED VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XM11 STARVED VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* output buffer
-* long channel on the first gate keeps its through current low on a slow edge
-XM12 FOURTH THIRD VDD VDD sg13_lv_pmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XM13 FOURTH THIRD VSS VSS sg13_lv_nmos w=0.15u l=0.5u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-* minimum inverter, drives the monostable input
-XM14 OUTC FOURTH VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XM15 OUTC FOURTH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* output stage
+* SECOND moves at tens of nanoamperes. Thick-oxide inverters meet in weak
+* inversion at 1.2 V, so at most 50 nA flows through each at tt while its
+* input crosses, and three of them sharpen the edge to about a nanosecond
+* for the monostable's minimum gate. The first is l=1u to halve that.
+XH1 THIRD SECOND VDD VSS comparator_detector l=1u w=0.3u
+XH2 FOURTH THIRD VDD VSS comparator_detector
+XH3 OUTC FOURTH VDD VSS comparator_detector
 
 .ends comparator
+
+
+.subckt comparator_detector Y A VDD VSS l=0.45u w=0.15u
+XMP Y A VDD VDD sg13_hv_pmos w={w} l={l}
+XMN Y A VSS VSS sg13_hv_nmos w={w} l={l}
+.ends comparator_detector

@@ -2,99 +2,134 @@
 
 .subckt monostable VDD VSS COMP DUMP_EN PHI_D PHI_A EVENT VBN VBP
 
-* trigger
-XFIRE FIRE_B COMP DUMP_EN READY VDD VSS monostable_nand3
+* Every state of this block is the level of a ramp that a bias unit charges,
+* and every loop passes through one of them. The gates between the ramps
+* hold no latch, so a Newton step of ngspice cannot settle into a state
+* that the circuit could not reach in that step.
 
-* pulse latch, cleared at the end of the pulse or while DUMP_EN is low
-XSET Q FIRE_B Q_B VDD VSS monostable_nand2
-XCLEAR Q_B Q DUMP_EN PULSE_END_B VDD VSS monostable_nand3
+* trigger
+XRD RECOVERED RECOVERING VDD VSS monostable_inverter
+XFIRE FIRE_B COMP DUMP_EN RECOVERED VDD VSS monostable_nand3
+XFIREI FIRE FIRE_B VDD VSS monostable_inverter
 
 * pulse timer
-XPULSE VDD VSS Q PULSE_END PULSE_END_B PULSE_RAMP VBP monostable_timer
-* 7 fF plus about 2 fF on the ramp node: 400 ns at 25 nA to VDD less 120 mV
-XCPULSE PULSE_RAMP VSS cap_cmim w=2.16u l=2.16u
+XPULSE VDD VSS FIRE PULSE_LOW PULSE_RAMP VBP monostable_pulse_timer
 
-* recovery timer, runs while the latch is clear
-XRECOVER VDD VSS Q_B READY READY_B RECOVER_RAMP VBP monostable_timer
-* 2.6 fF plus the node's own 2 fF: 200 ns, longer than the comparator fall delay
-XCRECOVER RECOVER_RAMP VSS cap_cmim w=1.32u l=1.32u
+* pulse state
+* ACTIVE lasts from the release of the pulse ramp to its time-out, BUSY
+* from the trigger to the time-out. The recovery ramp, pulled low by BUSY,
+* holds both once COMP has fallen.
+XACTIVE ACTIVE_B PULSE_LOW RECOVERING VDD VSS monostable_nand2
+XACTIVEI ACTIVE ACTIVE_B VDD VSS monostable_inverter
+XBUSY BUSY FIRE_B ACTIVE_B VDD VSS monostable_nand2
 
-* non-overlap
-XAGATE A_INT Q D_LATE VDD VSS monostable_nor2
-XDGATE D_INT Q_B A_LATE VDD VSS monostable_nor2
+* recovery timer
+XRECOVER VDD VSS BUSY RECOVERING VBN VBP monostable_recovery_timer
 
-* phase drivers
+* phase timer
+* Its ramp is pulled down at 100 nA once BUSY rises, so PHI_D waits about
+* 10 ns after PHI_A has fallen, and it climbs again at 6.25 nA after the
+* pulse, so PHI_A returns about 180 ns after PHI_D has fallen.
+XWAIT VDD VSS BUSY WAIT_B VBN VBP monostable_phase_timer
+
+* phases and event
+XDGATE D_B ACTIVE DUMP_EN WAIT_B VDD VSS monostable_nand3
 * about 4 fF of switch gate on each phase
-XA1 A_B A_INT VDD VSS monostable_inverter
-XA2 PHI_A A_B VDD VSS monostable_inverter wp=0.3u
-XD1 D_B D_INT VDD VSS monostable_inverter
-XD2 PHI_D D_B VDD VSS monostable_inverter wp=0.3u
-
-* phase sense delays
-* Each phase waits until the other is below this inverter's threshold and
-* then for two long-channel gate delays, about 1 ns at 0.3 V, so that the
-* switches of the other phase are open before its own close. Longer gates
-* buy more gap at about 6 fC an event for each doubling.
-XA3 A_SENSE PHI_A VDD VSS monostable_inverter l=1u
-XA4 A_LATE A_SENSE VDD VSS monostable_inverter l=1u
-XD3 D_SENSE PHI_D VDD VSS monostable_inverter l=1u
-XD4 D_LATE D_SENSE VDD VSS monostable_inverter l=1u
-
-* event buffer
-* drives one sg13g2_buf_1 input
-XE1 EVENT_B D_INT VDD VSS monostable_inverter
-XE2 EVENT EVENT_B VDD VSS monostable_inverter wp=0.3u
+XD PHI_D D_B VDD VSS monostable_inverter wp=0.3u
+XA PHI_A BUSY WAIT_B VDD VSS monostable_nor2 wp=0.3u
+* one sg13g2_buf_1 input
+XE EVENT D_B VDD VSS monostable_inverter wp=0.3u
 
 .ends monostable
 
 
-.subckt monostable_timer VDD VSS START DONE DONE_B RAMP VBP
+* Ramp timers. Each ramp is charged by PMOS units in series straight from its
+* drain, with no switch whose far side would wait at VDD and share its
+* charge with the ramp when the timer starts. A timer rests timed out with
+* its ramp at VDD, where the units carry no current. While a timer is held
+* in reset the units feed its reset device. Fewer units in series would cost
+* that current for the whole dump, and a larger ramp its charge at VDD.
 
-* start inverse, minimum devices
-XMS1 START_B START VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMS2 START_B START VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-
-* ramp current
-* one PMOS unit, 25 nA; its source stays at VDD so its gate capacitance
-* does not kick VBP
-XMR1 SOURCE VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* switch, wide enough to drop under 1 mV at 25 nA
-XMR2 RAMP START_B SOURCE VDD sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-* ramp reset, minimum: it empties 9 fF in a few ns
-XMR3 RAMP START_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-
-* level detector
-* The gate sits at VBP and the source on the ramp, so it only conducts once
-* RAMP is within about 120 mV of VDD. The pulse therefore scales with VDD
-* rather than with a threshold, and SENSE is charged by ramp current alone.
-XMD1 SENSE VBP RAMP VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* sense reset, minimum
-XMD2 SENSE START_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-
-* second stage
-* Its pull-up is a 25 nA PMOS unit behind a switch, so the slow SENSE edge
-* draws no more than that. The minimum NMOS passes 25 nA with SENSE near
-* 0.2 V, early on the SENSE edge.
-XMG1 DONE_B SENSE VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMG2 HOLD VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMG3 DONE_B SENSE HOLD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-* precharge while START is low, minimum
-XMG4 DONE_B START VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-
-* output, minimum: one gate input of load
-XMO1 DONE DONE_B VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMO2 DONE DONE_B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-
-.ends monostable_timer
+.subckt monostable_pulse_timer VDD VSS RESET DONE_B RAMP VBP
+* eight PMOS units in series, 3.1 nA
+XMU1 MID1 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU2 MID2 VBP MID1 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU3 MID3 VBP MID2 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU4 MID4 VBP MID3 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU5 MID5 VBP MID4 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6 MID6 VBP MID5 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7 MID7 VBP MID6 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU8 RAMP VBP MID7 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reset while the trigger lasts, minimum: it empties the ramp in a nanosecond
+XMR RAMP RESET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* detector, l=1u: its gate, about 2.3 fF, is most of the ramp capacitance
+XH1 X1 RAMP VDD VSS monostable_detector l=1u w=0.3u
+XH2 X2 X1 VDD VSS monostable_detector
+XH3 DONE_B X2 VDD VSS monostable_detector
+.ends monostable_pulse_timer
 
 
+.subckt monostable_recovery_timer VDD VSS RESET DONE_B VBN VBP
+* eight PMOS units in series, 3.1 nA
+XMU1 MID1 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU2 MID2 VBP MID1 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU3 MID3 VBP MID2 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU4 MID4 VBP MID3 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU5 MID5 VBP MID4 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU6 MID6 VBP MID5 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU7 MID7 VBP MID6 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU8 RAMP VBP MID7 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Reset through two NMOS units, 200 nA. The reset takes about 8 ns, so the
+* loop through this ramp cannot close within one solver step.
+XMR RAMP RESET SINK VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMK SINK VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* detector, l=0.7u: its gate sets a recovery of about 400 ns
+XH1 X1 RAMP VDD VSS monostable_detector l=0.7u
+XH2 X2 X1 VDD VSS monostable_detector
+XH3 DONE_B X2 VDD VSS monostable_detector
+.ends monostable_recovery_timer
+
+
+.subckt monostable_phase_timer VDD VSS RESET DONE_B VBN VBP
+* four PMOS units in series, 6.25 nA
+XMU1 MID1 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU2 MID2 VBP MID1 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU3 MID3 VBP MID2 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU4 RAMP VBP MID3 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* reset through one NMOS unit, 100 nA
+XMR RAMP RESET SINK VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMK SINK VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XH1 X1 RAMP VDD VSS monostable_detector
+XH2 X2 X1 VDD VSS monostable_detector
+XH3 DONE_B X2 VDD VSS monostable_detector
+.ends monostable_phase_timer
+
+
+* Thick-oxide inverter. At 1.2 V its devices meet in weak inversion, so at
+* most 50 nA flows through it at tt (0.66 uA at ff_hot) while a slow ramp
+* crosses it, and its threshold stays near VDD/2 at every corner. Three in
+* a row turn a ramp of a few volts a microsecond into a nanosecond edge.
+.subckt monostable_detector Y A VDD VSS l=0.45u w=0.15u
+XMP Y A VDD VDD sg13_hv_pmos w={w} l={l}
+XMN Y A VSS VSS sg13_hv_nmos w={w} l={l}
+.ends monostable_detector
+
+
+* minimum logic: every input here has a fast edge
 .subckt monostable_inverter Y A VDD VSS wp=0.15u wn=0.15u l=0.13u
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 .ends monostable_inverter
 
 
-* minimum devices throughout: every load is a few gates
+.subckt monostable_nor2 Y A B VDD VSS wp=0.15u
+XMPA MID A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMPB Y B MID VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+XMNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+.ends monostable_nor2
+
+
 .subckt monostable_nand2 Y A B VDD VSS
 XMPA Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMPB Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
@@ -111,11 +146,3 @@ XMNA Y A MID1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.9
 XMNB MID1 B MID2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMNC MID2 C VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 .ends monostable_nand3
-
-
-.subckt monostable_nor2 Y A B VDD VSS
-XMPA MID A VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMPB Y B MID VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-.ends monostable_nor2

@@ -1,0 +1,239 @@
+# Event path figures
+
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval event {}
+
+# Widths of the high pulses of a waveform at LEVEL, rise to the next fall.
+# A pulse cut off by the end of the record is left out.
+proc event::widths {times values level} {
+    set rises [measure::crossings $times $values $level rise]
+    set falls [measure::crossings $times $values $level fall]
+    set widths {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend widths [expr {$fall - $rise}]
+                break
+            }
+        }
+    }
+    return $widths
+}
+
+# Value of a waveform at TIME, interpolated between samples.
+proc event::value_at {times values time} {
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    if {$time <= $previous_time} {
+        return $previous
+    }
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        if {$t >= $time} {
+            return [expr {$previous + ($v - $previous) * ($time - $previous_time) / double($t - $previous_time)}]
+        }
+        set previous_time $t
+        set previous $v
+    }
+    return $previous
+}
+
+# Gap from the fall of OTHER through LEVEL to each rise of ONE through
+# LEVEL. A rise while OTHER is still above LEVEL gives a negative gap (an
+# overlap) to OTHER's next fall.
+proc event::gaps {times one other level} {
+    set rises [measure::crossings $times $one $level rise]
+    set falls [measure::crossings $times $other $level fall]
+    set gaps {}
+    foreach rise $rises {
+        if {[value_at $times $other $rise] <= $level} {
+            set last {}
+            foreach fall $falls {
+                if {$fall > $rise} break
+                set last $fall
+            }
+            # the other phase was never high before: no gap to measure
+            if {$last eq ""} continue
+            lappend gaps [expr {$rise - $last}]
+        } else {
+            set next {}
+            foreach fall $falls {
+                if {$fall > $rise} {
+                    set next $fall
+                    break
+                }
+            }
+            if {$next eq ""} {
+                error "post_event: the phases overlap from [format %.4g $rise] s to the end"
+            }
+            lappend gaps [expr {$rise - $next}]
+        }
+    }
+    return $gaps
+}
+
+# Delay to each crossing in ENDS from the last crossing in STARTS before it.
+proc event::delays {starts ends} {
+    set delays {}
+    foreach end $ends {
+        set last {}
+        foreach start $starts {
+            if {$start >= $end} break
+            set last $start
+        }
+        if {$last ne ""} {
+            lappend delays [expr {$end - $last}]
+        }
+    }
+    return $delays
+}
+
+# Integral of a waveform from T0 to T1 by the trapezoidal rule.
+proc event::integral {times values t0 t1} {
+    if {$t1 <= $t0} {
+        error "post_event: window ends before it starts"
+    }
+    set sum 0.0
+    set previous_time {}
+    foreach t $times v $values {
+        if {$previous_time ne ""} {
+            set start [expr {max($previous_time, $t0)}]
+            set stop [expr {min($t, $t1)}]
+            if {$stop > $start} {
+                set slope [expr {($v - $previous) / double($t - $previous_time)}]
+                set at_start [expr {$previous + $slope * ($start - $previous_time)}]
+                set at_stop [expr {$previous + $slope * ($stop - $previous_time)}]
+                set sum [expr {$sum + 0.5 * ($at_start + $at_stop) * ($stop - $start)}]
+            }
+        }
+        set previous_time $t
+        set previous $v
+    }
+    return $sum
+}
+
+# CPU seconds of the run from ngspice's rusage report in its log.
+proc event::cpu_seconds {path} {
+    if {![file readable $path]} {
+        error "post_event: no run log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> seconds]} {
+        error "post_event: $path reports no analysis time"
+    }
+    return $seconds
+}
+
+# Figures of one run of the event path bench
+proc report {folder} {
+    set records [measure::read_records [file join $folder steps.txt]]
+    set supply [lindex [measure::records_of $records supply] 0 0]
+    set threshold [lindex [measure::records_of $records threshold] 0 0]
+    set half [expr {0.5 * $supply}]
+    set table [measure::read_table [file join $folder event.dat]]
+    set times [measure::column $table time]
+    set out [measure::column $table v(out)]
+    set comp [measure::column $table v(comp)]
+    set phi_d [measure::column $table v(phi_d)]
+    set phi_a [measure::column $table v(phi_a)]
+    set events [measure::column $table v(event)]
+    set comparator [measure::column $table comparator_current]
+    set monostable [measure::column $table monostable_current]
+    set current [lmap a $comparator b $monostable {expr {$a + $b}}]
+    puts "post_event: [llength $times] samples at $supply V"
+
+    # charge per event at each DC step
+    set rates [dict create]
+    foreach step [measure::records_of $records step] {
+        lassign $step start stop input
+        set found [measure::events_between $times $events $supply $start $stop]
+        set rate [measure::event_rate $found]
+        dict set rates $input [list $rate $found]
+        set label [string map {. p} [format %g [expr {$input * 1e9}]]]
+        puts "charge_fc_${label}na = [format %.4f [expr {$input / $rate * 1e15}]]"
+    }
+    set inputs [lsort -real [dict keys $rates]]
+    if {[llength $inputs] != 3} {
+        error "post_event: three DC steps are needed, not [llength $inputs]"
+    }
+    lassign $inputs low middle high
+    set rate_low [lindex [dict get $rates $low] 0]
+    set rate_middle [lindex [dict get $rates $middle] 0]
+    set rate_high [lindex [dict get $rates $high] 0]
+
+    # charge per event from the rate slopes
+    set lower [expr {($middle - $low) / ($rate_middle - $rate_low)}]
+    set upper [expr {($high - $middle) / ($rate_high - $rate_middle)}]
+    puts "slope_error_pct = [format %.4f [expr {abs($upper / $lower - 1.0) * 100.0}]]"
+
+    # pulse, event and phase timing over the whole record
+    set pulses [event::widths $times $phi_d $half]
+    set flags [event::widths $times $events $half]
+    if {[llength $pulses] == 0 || [llength $flags] == 0} {
+        error "post_event: no whole dump pulse or EVENT in the record"
+    }
+    puts "pulse_ns = [format %.2f [expr {[tcl::mathfunc::min {*}$pulses] * 1e9}]]"
+    puts "pulse_max_ns = [format %.2f [expr {[tcl::mathfunc::max {*}$pulses] * 1e9}]]"
+    puts "event_ns = [format %.2f [expr {[tcl::mathfunc::min {*}$flags] * 1e9}]]"
+    set gaps [concat [event::gaps $times $phi_d $phi_a 0.3] [event::gaps $times $phi_a $phi_d 0.3]]
+    if {[llength $gaps] == 0} {
+        error "post_event: no phase edges to measure"
+    }
+    puts "nonoverlap_ns = [format %.3f [expr {[tcl::mathfunc::min {*}$gaps] * 1e9}]]"
+
+    # comparator fall delay: OUT falling through VTH to COMP at half supply
+    set out_down [measure::crossings $times $out $threshold fall]
+    set comp_down [measure::crossings $times $comp $half fall]
+    set fall_delays [event::delays $out_down $comp_down]
+    if {[llength $fall_delays] == 0} {
+        error "post_event: the comparator never followed OUT down"
+    }
+    puts "comp_fall_ns = [format %.2f [expr {[tcl::mathfunc::max {*}$fall_delays] * 1e9}]]"
+
+    # overload: rate, and the wait from the end of one dump to the next
+    # trigger while the comparator stays high
+    lassign [lindex [measure::records_of $records overload] 0] start stop
+    set found [measure::events_between $times $events $supply $start $stop]
+    puts "overload_rate_khz = [format %.2f [expr {[measure::event_rate $found] / 1e3}]]"
+    set waits {}
+    set d_down [measure::crossings $times $phi_d $half fall]
+    set a_down [measure::crossings $times $phi_a $half fall]
+    foreach end $d_down {
+        if {$end < $start || $end > $stop} continue
+        foreach next $a_down {
+            if {$next <= $end} continue
+            set stayed 1
+            foreach fall $comp_down {
+                if {$fall > $end && $fall < $next} {
+                    set stayed 0
+                }
+            }
+            if {$stayed} {
+                lappend waits [expr {$next - $end}]
+            }
+            break
+        }
+    }
+    if {[llength $waits] == 0} {
+        error "post_event: no trigger again while the comparator stayed high"
+    }
+    puts "recovery_ns = [format %.2f [expr {[tcl::mathfunc::min {*}$waits] * 1e9}]]"
+
+    # supply of the event path: idle, and charge per event at the top step
+    lassign [lindex [measure::records_of $records idle] 0] idle_start idle_stop
+    set idle [expr {[event::integral $times $current $idle_start $idle_stop] / ($idle_stop - $idle_start)}]
+    puts "idle_na = [format %.3f [expr {$idle * 1e9}]]"
+    set found [lrange [lindex [dict get $rates $high] 1] 1 end]
+    set first [lindex $found 0]
+    set last [lindex $found end]
+    set charge [expr {[event::integral $times $current $first $last] - $idle * ($last - $first)}]
+    puts "supply_charge_pc = [format %.4f [expr {$charge / ([llength $found] - 1) * 1e12}]]"
+    set average [expr {[event::integral $times $monostable $first $last] / ($last - $first)}]
+    puts "monostable_na = [format %.3f [expr {$average * 1e9}]]"
+
+    puts "cpu_s = [format %.1f [event::cpu_seconds [file join $folder run.log]]]"
+}
+
+measure::main [info script]

@@ -1,5 +1,11 @@
-# Event path bench integration
+# Event path bench numerics
 
-With ngspice's second-order gear the event path run stopped with "timestep too small" on the comparator's firing edge or at the end of a pulse, reported on node vbn or vbp. With the trapezoidal method the same edges rang by a millivolt, and a ringing step set the pulse latch with no trigger, which showed as a second dump 670 ns after the first.
+The event_path bench runs with the configuration's method=gear reltol=1e-4 at the default order and adds two settings of its own: chgtol=1e-16 and a step ceiling of 20 ns (tran 20n). It sets no maxord, trtol, gmin or abstol.
 
-The bench now sets maxord=1 and trtol=1. First-order steps do not ring and the tight truncation control keeps a step from jumping a latch. With those alone the 2 nA run at ss_cold still stopped once at the end of a pulse, so the bench also sets gmin=1e-15 and abstol=1e-14. At tt the full run takes about ten minutes on one thread.
+## Charge tolerance
+
+ngspice's default chgtol of 1e-14 C is larger than the charge of every node in the event path. A phase node of about 4 fF swinging 1.2 V carries 5 fC, so the truncation-error check never shortened a step at a logic edge, and steps of 20 to 100 ns carried whole sequences of edges. In a monostable bench at ss_cold that measured the non-overlap as -1.2 ns, against 95 ns with the step held to 1 ns. Over fifteen runs of an earlier version of the monostable on its own, with ideal bias voltages (three corners, five step ceilings), the default stopped with "timestep too small" five times, chgtol=1e-15 once and chgtol=1e-16 never, and only 1e-16 gave the same figures at every step ceiling.
+
+## Step ceiling
+
+With tran 100n the whole bench still stopped with "timestep too small" in two of six corner runs. Each time a slow detector input (the pulse ramp in overload, or the comparator's second stage at 0.5 nA) reached its threshold after a run of 60 to 100 ns steps. Nothing before such an edge moves fast enough for the truncation check to shorten the step, and Newton then has to carry the detector and every gate behind it within one step, which it fails to do. The same tt deck passed with ceilings of 15, 20, 25, 30 and 40 ns. A ceiling of 20 ns cost 10 to 20 s of CPU per corner run, and a run now takes 80 to 120 s.
