@@ -40,7 +40,7 @@ core:
 	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r layout/render.py
 
 # What CI runs
-test: unit
+test: unit core
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -21,12 +21,14 @@ vclock_control clock_control VSS 0
 
 * Run the RTL
 * Pins follow the module's port order and a vector's bits go most
-* significant first.
+* significant first. The outputs leave 150 ns after the clock edge that
+* makes them, more than the decks' largest step of 100 ns, because d_cosim
+* cannot take back a step that the RTL has already run.
 alogic [clk_d rst_n_d sync_d event_d]
 + [az_d sample_d slow_d clr_d dump_d ready_d c9_d c8_d c7_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d]
 + frame_logic
 .model frame_logic d_cosim simulation="ivlng"
-+ sim_args=["$ROOT/build/rtl/chargecount_ctrl.vvp"] delay=100p
++ sim_args=["$ROOT/build/rtl/chargecount_ctrl.vvp"] delay=150n
 
 * Drive the analog side
 adrive [az_d sample_d slow_d clr_d dump_d] [az_raw sample_raw slow_raw clr_raw dump_raw] driver

@@ -1,9 +1,12 @@
 CTIA loop gain in acquisition
 
+.include circuits/ctia.spice
+.include circuits/resetnet.spice
+
 * supplies and bias
 VDD vdd 0 {vdd}
 IB vdd ibias 100n
-XB vdd 0 ibias vbp vbpc vbn vbnc vbc bias
+XB vdd 0 ibias vbp vbpc vbn vbnc vbc vbpe vbne bias
 
 * references through their source impedance
 VREFS vref_source 0 0.35
@@ -28,7 +31,7 @@ RPA phia_source phia 1k
 * channel around the CTIA
 XDUT vdd 0 in out vref az azb clr clrb n ng vbp vbpc vbn vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
-XCMP vdd 0 out vth compout vbn vbp comparator
+XCMP vdd 0 out vth compout vbne vbpe comparator
 * detector
 CDET in 0 200f
 * wire loads of the drawn core, from its extraction, with the dark
@@ -91,6 +94,7 @@ foreach state 0 1
 end
 
 echo "dc_gain_db = $gain_db"
+rusage time
 .endc
 
 .end

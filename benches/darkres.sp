@@ -28,6 +28,7 @@ echo "supply $&supply" > tests.txt
 echo "test 1100.1e-6 1150e-6 0.5e-9" >> tests.txt
 echo "test 1150.1e-6 1200e-6 1e-9" >> tests.txt
 wrdata out.dat v(xch.out) v(event)
+rusage time
 .endc
 
 .end

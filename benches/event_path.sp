@@ -1,5 +1,8 @@
 * Event path around the CTIA
 
+.include circuits/ctia.spice
+.include circuits/resetnet.spice
+
 * supplies: the comparator and the monostable each have their own source
 VDD vdd 0 {vdd}
 VCOMP vcomp 0 {vdd}
@@ -7,7 +10,7 @@ VONE vone 0 {vdd}
 
 * bias
 IBIAS vdd ibias 100n
-XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc bias
+XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc vbpe vbne bias
 
 * references through 1 kOhm
 VREFS vref_source 0 0.35
@@ -32,8 +35,8 @@ REN en_source dump_en 1k
 * channel
 XCTIA vdd 0 in out vref az azb clr clrb n n vbp vbpc vbn vbnc ctia
 XRESET 0 in vref vth phi_d phi_a resetnet
-XCOMP vcomp 0 out vth comp vbn vbp comparator
-XONE vone 0 comp dump_en phi_d phi_a event vbn vbp monostable
+XCOMP vcomp 0 out vth comp vbne vbpe comparator
+XONE vone 0 comp dump_en phi_d phi_a event vbne vbpe monostable
 
 * loads: detector, the dark memory's open switches on OUT (estimated), and
 * the logic's receiver of EVENT on its own rail
@@ -45,11 +48,6 @@ XLOAD event_buffered event vdd 0 sg13g2_buf_1
 * 0.5, 2 and 5 nA, each for three events or more, and an overload
 IIN in 0 PWL(0 0.5n 4u 0.5n 4.1u 2n 10u 2n 10.1u 0.5n 95u 0.5n 95.1u 2n 123u 2n
 + 123.1u 5n 136u 5n 136.1u 50n 140u 50n)
-
-* ngspice's default chgtol of 10 fC lies above the charge of every node in
-* the event path, so the truncation-error check never limits a step at a
-* logic edge. 0.1 fC brings those edges under the check.
-.option chgtol=1e-16
 
 .control
 set num_threads=1

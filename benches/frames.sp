@@ -55,6 +55,7 @@ meas tran vswlevel find v(vsw) at=780u
 let power = -(ivdd * supply + ivsw * vswlevel) * 1e6
 echo "power_uw = $&power"
 meas tran ready_time when v(ready)=0.6 rise=1
+rusage time
 .endc
 
 .end

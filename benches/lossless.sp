@@ -42,6 +42,7 @@ meas tran b8 find v(c8) at=591u
 meas tran b9 find v(c9) at=591u
 echo "frame 390e-6 590e-6 $&b0 $&b1 $&b2 $&b3 $&b4 $&b5 $&b6 $&b7 $&b8 $&b9" >> steps.txt
 wrdata event.dat v(event)
+rusage time
 .endc
 
 .end

@@ -22,6 +22,7 @@ tran 100n 200u uic
 meas tran supply find v(vdd) at=190u
 echo "supply $&supply" > startup.txt
 wrdata ready.dat v(ready) v(xch.out) v(event)
+rusage time
 .endc
 
 .end

@@ -1,5 +1,9 @@
 * Dark write loop gain
 
+.include circuits/ctia.spice
+.include circuits/resetnet.spice
+.include circuits/darkmem.spice
+
 .param idark=4n
 
 * supplies, references and bias
@@ -30,11 +34,11 @@ VPHID phid 0 0
 VPHIA phia 0 {vdd}
 
 * blocks of the core, OUT split at the write switch
-XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc bias
+XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc vbpe vbne bias
 XCTIA vdd 0 in outa vref az azb clr clrb n n vbp vbpc vbn vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
 XDARK vdd 0 vsw in outb vref sample sampleb slowsw slowswb vbc darkmem
-XCOMP vdd 0 outa vth comp vbn vbp comparator
+XCOMP vdd 0 outa vth comp vbne vbpe comparator
 
 * wire loads of the drawn core, from its extraction
 CWIN in 0 25f

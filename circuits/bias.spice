@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias VDD VSS IBIAS VBP VBPC VBN VBNC VBC
+.subckt bias VDD VSS IBIAS VBP VBPC VBN VBNC VBC VBPE VBNE
 
 * reference
 * NMOS unit: 100 nA at VBN
@@ -48,15 +48,23 @@ XMP7 VBC VBP SB2 VDD sg13_lv_pmos w=1u l=2u
 XMN15 VBC VBC SB3 VSS sg13_hv_nmos w=6u l=0.5u
 XMN16 SB3 SB3 VSS VSS sg13_hv_nmos w=6u l=0.5u
 
-* decoupling
-* The event path and the dumps kick these lines through gate and overlap
-* capacitance, and the diodes that hold them run at tens of nanoamperes.
-* The capacitors hold each kick under a millivolt and settle it within
-* about 300 ns.
-XCBN VBN VSS cap_cmim w=11.5u l=11.5u
-XCBP VBP VDD cap_cmim w=11.5u l=11.5u
-XCBNC VBNC VSS cap_cmim w=5.77u l=5.77u
-XCBPC VBPC VDD cap_cmim w=5.77u l=5.77u
-XCBI IBIAS VSS cap_cmim w=5.77u l=5.77u
+* event path lines
+* The comparator and the monostable get lines of their own, so that the
+* kicks of each dump on their gates never reach the CTIA's tail and sinks.
+* PMOS unit: 25 nA at VBPE, from four NMOS units in series at VBN
+XMP8 VBPE VBPE VDD VDD sg13_lv_pmos w=1u l=2u
+XMN17 VBPE VBN SE1 VSS sg13_lv_nmos w=1u l=2u
+XMN18 SE1 VBN SE2 VSS sg13_lv_nmos w=1u l=2u
+XMN19 SE2 VBN SE3 VSS sg13_lv_nmos w=1u l=2u
+XMN20 SE3 VBN VSS VSS sg13_lv_nmos w=1u l=2u
+* NMOS: four units in series at 25 nA, a unit's current density at VBN
+XMP9 VBNE VBP VDD VDD sg13_lv_pmos w=1u l=2u
+XMN21 VBNE VBNE SN3 VSS sg13_lv_nmos w=1u l=2u
+XMN22 SN3 VBNE SN4 VSS sg13_lv_nmos w=1u l=2u
+XMN23 SN4 VBNE SN5 VSS sg13_lv_nmos w=1u l=2u
+XMN24 SN5 VBNE VSS VSS sg13_lv_nmos w=1u l=2u
+* 200 fF on each holds a kick near a millivolt
+XCBPE VBPE VDD cap_cmim w=11.5u l=11.5u
+XCBNE VBNE VSS cap_cmim w=11.5u l=11.5u
 
 .ends bias

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel's plan was reviewed before any circuit was drawn, by readers who had no part in it and were given only the specification and the plan. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, its fix and the project's own run or test that covers it. A second reading of the plan added the cases S1 to S3.
+The channel's plan was reviewed before any circuit was drawn, by readers who had no part in it and were given only the specification and the plan. They worked concrete cases through it and reported only faults they could show. The table keeps each finding, its fix and the project's own run or test that covers it. A second reading of the plan added the cases S1 to S3, and a reading of the revision after the first cut added V1 to V4.
 
 .. list-table::
    :header-rows: 1
@@ -48,17 +48,37 @@ The channel's plan was reviewed before any circuit was drawn, by readers who had
      - The estimate includes them, and faults are aimed at short benches.
      - CI wall time in the README
    * - S1
-     - Noise sampled into the dark memory is missing from the dark-residual budget. The write switch freezes the noise on G, and C_AZ is sampled twice. ngspice devices are silent in transient, so darkres cannot show it.
+     - Noise sampled into the dark memory is missing from the dark-residual budget. The write switch freezes the noise on G, and C_AZ is sampled twice. ngspice devices are silent in transient, so a transient residual cannot show it.
      - serious
-     - Not fixed yet. The darknoise bench estimates it with .noise and finds 38.9 pA rms at 4 nA and ss_cold (117 pA at 3 sigma), four times the kT/C estimate, because the copier's own noise and the OTA's are frozen with it. Less write-loop bandwidth at the end of the write, a copier at lower gm/I and a quieter OTA are the directions to try.
-     - darknoise bench (dark_noise row of the project's configuration), open in signoff/pending
+     - C_AZ is sampled once per calibration. At hold a T switch across Cint (CLR) empties Cint while C_AZ keeps its charge, so IN returns to its level of the write and the offset sample cancels. A 254 fF loop capacitor joins the write loop 110 us into the write and leaves 1 us after hold, which narrows the band of noise that G freezes. The detector's shot noise (2qI) is injected into the .noise estimate.
+     - darkres bench: the dark_calibration row (residual plus 3 sigma of the .noise estimate, at most 120 pA) at every corner and both dark currents; controller testbench for CLR and SLOW
    * - S2
-     - Rows that the specification binds on the extracted core (lossless reset, dark residual) are judged on the schematic only. A coupling of 1 fF from OUT to G moves G by 0.33 mV at hold, about 46 pA at 0 C.
+     - Rows that the specification binds on the extracted core (lossless reset, dark residual) were judged on the schematic only. A coupling of 1 fF from OUT to G moves G by 0.33 mV at hold, about 46 pA at 0 C.
      - serious
-     - The core is not drawn yet. When it is, it gets its own configuration of kind analog, the extracted core runs inside the transistor channel in lossless and darkres at every corner, and OUT-to-G coupling joins the gate-error budget.
-     - open in signoff/pending (core_layout)
+     - The core is drawn in one Magic script and extracted. The first drawing gave 0.98 fF from OUT to N and 0.19 fF from OUT to G, which read 75.5 pA at ss_cold. N and G are now shielded and the extracted couplings are 0 and 0.031 fF.
+     - core configuration (drc, lvs, core_residual at every corner); lossless, counting, dark_residual and dark_calibration run the extracted core inside the transistor channel
    * - S3
      - A SYNC pulse several clocks wide, read as a level at each clock, moves the restarted count to COUNT on the second clock and the frame is lost.
      - moderate
      - The frame boundary is the rising edge of SYNC, synchronised by two flip-flops and detected once. SYNC must stay high and low for at least two clock periods.
      - controller testbench with 1-clock and 300 ns SYNC pulses (rtl.test); the frames and lossless benches drive 300 ns SYNC pulses
+   * - V1
+     - A Schmitt trigger of minimum devices conducts 10 to 25 uA while a slow ramp crosses it, about 1.8 pC an event, which costs 0.7 uW at 5 nA.
+     - serious
+     - The monostable has no Schmitt trigger and no latch. Each of its three timers ramps a small node from a bias unit into a chain of three thick-oxide inverters, which meet in weak inversion and draw at most about 50 nA while crossing at tt. The comparator's output stage is the same chain.
+     - event_path bench: event_charge row (supply charge per event at 5 nA); power row of the frames bench
+   * - V2
+     - Halving the copier's gm/I needs a 39 um gate, whose tunnelling droop and write level fail.
+     - moderate
+     - Not taken. The gate noise is lowered by the loop capacitor instead.
+     - darkres bench (dark_calibration), startup bench at 0.5 nA
+   * - V3
+     - The gate-noise table left out the detector's shot noise, so a fix sized from it would land above its target.
+     - moderate
+     - The .noise estimate injects 2qI of the dark current into IN through a noiseless mirror of a resistor's thermal noise, and the loop capacitor was sized with it in.
+     - darkres bench (noise_rms_pa and dark_calibration)
+   * - V4
+     - The run cost of the revision did not add up.
+     - moderate
+     - Each deck prints its CPU seconds from ngspice's rusage, and the README gives them with CI's wall time.
+     - the README's run table and the CI log

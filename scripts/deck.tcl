@@ -41,25 +41,33 @@ proc deck::header_parameters {text} {
 # as is its include of the core once the netlist holds the core. A core
 # without a darkmem subcircuit is an extracted, flat one, so probes into
 # its instances take the flat names (xcore.xdark.g becomes xcore.xdark_g).
-# Includes are made absolute under ROOT, and the logic's image is linked
+# The project's includes are read in, and the logic's image is linked
 # into FOLDER, because ngspice lowers the case of a sim_args path.
 proc deck::compose {template header netlist root folder} {
-    set body [read_file $template]
     set header_text [read_file $header]
     set netlist_text [read_file $netlist]
-    set defined [subcircuits $netlist_text]
-    set fixed [header_parameters $header_text]
-    set flat [expr {"core" in $defined && "darkmem" ni $defined}]
+    set context [dict create root $root folder $folder \
+        defined [subcircuits $netlist_text] fixed [header_parameters $header_text]]
+    set lines [split [read_file $template] "\n"]
+    set out [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\""]
+    lappend out {*}[body_lines [lrange $lines 1 end] $template $context]
+    lappend out ".end"
+    return [join $out "\n"]
+}
 
-    set lines [split $body "\n"]
-    set out [list "[lindex $lines 0]" ".include \"$header\"" ".include \"$netlist\""]
-    foreach line [lrange $lines 1 end] {
+# Lines of a deck or an include, with the project's includes read in
+proc deck::body_lines {lines source context} {
+    set root [dict get $context root]
+    set defined [dict get $context defined]
+    set flat [expr {"core" in $defined && "darkmem" ni $defined}]
+    set out {}
+    foreach line $lines {
         set trimmed [string trim $line]
         if {[string equal -nocase $trimmed ".end"]} {
             continue
         }
         if {[regexp -nocase {^\.param\s+([A-Za-z_]\w*)\s*=} $trimmed -> name]
-                && [string tolower $name] in $fixed} {
+                && [string tolower $name] in [dict get $context fixed]} {
             continue
         }
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $trimmed -> path]} {
@@ -70,16 +78,18 @@ proc deck::compose {template header netlist root folder} {
                 set path [file join $root $path]
             }
             if {![file readable $path]} {
-                error "deck: $template includes $path, which is missing"
+                error "deck: $source includes $path, which is missing"
             }
-            set line ".include \"$path\""
+            lappend out "* from $path"
+            lappend out {*}[body_lines [split [read_file $path] "\n"] $path $context]
+            continue
         }
         if {[regexp {sim_args\s*=\s*\[\s*"([^"]+)"} $line -> image]} {
             set image [string map [list {$ROOT} $root] $image]
             if {![file readable $image]} {
                 error "deck: the logic image $image is missing"
             }
-            set link [file join $folder logic.vvp]
+            set link [file join [dict get $context folder] logic.vvp]
             file delete $link
             file link -symbolic $link $image
             regsub {sim_args\s*=\s*\[\s*"[^"]+"} $line {sim_args=["./logic.vvp"} line
@@ -89,8 +99,7 @@ proc deck::compose {template header netlist root folder} {
         }
         lappend out $line
     }
-    lappend out ".end"
-    return [join $out "\n"]
+    return $out
 }
 
 # Flatten the probes into the instances of CELL's instance: xcore.xdark.g
@@ -124,7 +133,7 @@ proc deck::simulate {deck folder} {
     if {$code} {
         error "deck: ngspice stopped on $name: $message"
     }
-    set fatal {timestep too small|^error|simulation\(s\) aborted|no such vector|failed!|^warning from checkvalid|^warning: (upper|lower) limit|ic on non-existent node}
+    set fatal {timestep too small|^error|simulation\(s\) aborted|no such vector|failed!|^warning from checkvalid|^warning: (upper|lower) limit|ic on non-existent node|unable to open|mismatched xspice|time reversal}
     if {[regexp -line -nocase "^.*($fatal).*\$" $output line]} {
         error "deck: $name: $line"
     }

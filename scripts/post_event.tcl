@@ -190,7 +190,8 @@ proc report {folder} {
     if {[llength $fall_delays] == 0} {
         error "post_event: the comparator never followed OUT down"
     }
-    puts "comp_fall_ns = [format %.2f [expr {[tcl::mathfunc::max {*}$fall_delays] * 1e9}]]"
+    set fall_worst [tcl::mathfunc::max {*}$fall_delays]
+    puts "comp_fall_ns = [format %.2f [expr {$fall_worst * 1e9}]]"
 
     # overload: rate, and the wait from the end of one dump to the next
     # trigger while the comparator stays high
@@ -219,7 +220,9 @@ proc report {folder} {
     if {[llength $waits] == 0} {
         error "post_event: no trigger again while the comparator stayed high"
     }
-    puts "recovery_ns = [format %.2f [expr {[tcl::mathfunc::min {*}$waits] * 1e9}]]"
+    set recovery [tcl::mathfunc::min {*}$waits]
+    puts "recovery_ns = [format %.2f [expr {$recovery * 1e9}]]"
+    puts "recovery_margin_ns = [format %.2f [expr {($recovery - $fall_worst) * 1e9}]]"
 
     # supply of the event path: idle, and charge per event at the top step
     lassign [lindex [measure::records_of $records idle] 0] idle_start idle_stop

@@ -132,9 +132,12 @@ proc template {} {
 proc deck_root {name netlist} {
     set root [folder $name [list header.spice ".temp 0\n.param vdd=1.08 idark=0.5n\n" netlist.spice $netlist]]
     file mkdir [file join $root circuits] [file join $root build] [file join $root run]
-    foreach file {circuits/fixture.inc circuits/core.spice build/logic.vvp} {
+    foreach file {circuits/core.spice build/logic.vvp} {
         close [open [file join $root $file] w]
     }
+    set channel [open [file join $root circuits fixture.inc] w]
+    puts $channel "* Fixture\nXFIX a b fixture_cell\n.model inner d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/logic.vvp\"\]"
+    close $channel
     set channel [open [file join $root bench.sp] w]
     puts -nonewline $channel [template]
     close $channel
@@ -159,13 +162,13 @@ test deck-1 {the header and netlist come first, and the header's parameters win}
         [expr {".param idark=4n" in $lines}] [expr {".param keep=1" in $lines}] [lindex $lines end]
 } -result {{* Bench title} 1 1 0 1 .end}
 
-test deck-2 {includes become absolute and the logic image is linked} -body {
+test deck-2 {includes are read in and the logic image is linked, also from an include} -body {
     set top [deck_root deck2 ".subckt ctia a b\n.ends\n"]
     set text [compose $top]
-    list [string match "*.include \"$top/circuits/core.spice\"*" $text] \
-        [expr {[string first {sim_args=["./logic.vvp"]} $text] >= 0}] \
+    list [string match "*XFIX a b fixture_cell*" $text] [regexp -line {^\.include .*fixture\.inc} $text] \
+        [regexp -all {sim_args=\["\./logic\.vvp"\]} $text] [string match "*ROOT*" $text] \
         [file exists [file join $top run logic.vvp]]
-} -result {1 1 1}
+} -result {1 0 2 0 1}
 
 test deck-3 {a schematic core in the netlist drops the template's include and keeps the probes} -body {
     set top [deck_root deck3 ".subckt darkmem a b\n.ends\n.subckt core a b\nXDARK a b darkmem\n.ends\n"]

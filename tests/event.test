@@ -164,9 +164,10 @@ test event-1 {known charges, slope error, timing and supply} -body {
         [near [dict get $result slope_error_pct] $error 0.01] [near [dict get $result pulse_ns] 400 0.1] \
         [near [dict get $result event_ns] 400 0.1] [near [dict get $result nonoverlap_ns] 10 0.01] \
         [near [dict get $result comp_fall_ns] 150 0.1] [near [dict get $result recovery_ns] 340 0.1] \
+        [near [dict get $result recovery_margin_ns] 190 0.2] \
         [near [dict get $result overload_rate_khz] 1333.33 0.1] [near [dict get $result idle_na] 47 0.01] \
         [near [dict get $result supply_charge_pc] 0.08 0.0005] [near [dict get $result cpu_s] 91.2 0.1]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test event-2 {the monostable's mean current at 5 nA} -body {
     set folder [run_folder event2 [list steps.txt $::steps run.log $::log event.dat [record]]]

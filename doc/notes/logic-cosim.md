@@ -7,3 +7,9 @@ The input bridge has a single threshold on purpose. An `adc_bridge` with `in_low
 Note that d_cosim maps the module's ports in declaration order, inputs first and then outputs, and that a vector enters with its most significant bit first. The count therefore leaves the instance as `c9_d` down to `c0_d`.
 
 The bench costs 130 to 150 s of CPU per simulated millisecond at tt. The 1 ns clock edges force about 28 time points per clock period, and 88% of the time goes to the ten PSP transistors of the five output cells, which are evaluated at every one of those points. Without the cells, the same run takes 22 s per millisecond.
+
+## Output delay
+
+With second-order gear the startup bench printed "Error: time reversal in Icarus Shim VPI" four times at 17.1 us, where SAMPLE rises. d_cosim runs the RTL once ngspice has accepted a step. When the RTL changes an output inside that step, d_cosim cuts the step back to the output's time, and ngspice takes several shorter steps to get there again. The RTL cannot go back in time, so its shim complains at each of them. The run itself was sound (READY at 167.1 us, 15.4 pA of net current), but any such line voids a run.
+
+The d_cosim delay is now 150 ns, longer than the 100 ns largest step of every deck that runs the controller. An output made inside a step then still lies in the future when ngspice sees it, and no step is cut. Every output of the logic reaches the analog side 150 ns after its clock edge, so READY rises at 167.25 us instead of 167.1 us, and the counts are read after that delay.
