@@ -43,10 +43,13 @@ XCORE vdd 0 vsw in out vref vth az azb clr clrb sample sampleb slowsw slowswb
 + phid phia vbp vbpc vbn vbnc vbc core
 XCOMP vdd 0 out vth comp vbne vbpe comparator
 
-* Give the integrator a DC operating point through noiseless 1 TOhm paths.
-* Through 1 TOhm their thermal noise would put tens of microvolts on C_AZ
-* and Cint that the chip does not have.
-RDCA xcore.n in 1T noisy=0
+* Give the integrator a DC operating point through noiseless paths, since
+* a real resistor's thermal noise would put microvolts on C_AZ and Cint
+* that the chip does not have. Across C_AZ 1 GOhm holds IN within 0.1 mV
+* of N against the junction leakage at 70 C, which drops 24 mV across
+* 1 TOhm; C_AZ already ties N to IN at every frequency that the write
+* loop passes.
+RDCA xcore.n in 1G noisy=0
 RDCB in out 1T noisy=0
 .option gmin=1e-16
 

@@ -46,10 +46,11 @@ CWOUT outa 0 17f
 CWN n 0 8f
 CWG xdark.g 0 18f
 
-* DC paths for the integrator's operating point only: 1 TOhm across
-* Cint and C_AZ sets the write's balance within 1 pA and moves the loop
-* gain only below 10 Hz
-RDCA n in 1T
+* DC paths for the integrator's operating point only. 1 TOhm across Cint
+* sets the write's balance within 1 pA and moves the loop gain only below
+* 10 Hz. Across C_AZ, which ties N to IN anyway, 1 GOhm holds IN within
+* 0.1 mV of N against the junction leakage at 70 C.
+RDCA n in 1G
 RDCB in outa 1T
 * the default gmin of 1 pS at every junction would drop volts across them
 .option gmin=1e-16

@@ -359,6 +359,38 @@ proc measure::event_rate {events} {
     return [expr {([llength $used] - 1) / ([lindex $used end] - [lindex $used 0])}]
 }
 
+# Charge per event of three DC steps from their event rates, and the
+# charge per event from the rate slope over the upper two steps against
+# the lower two. STEPS is a list of {start stop current}. Returns a dict
+# of rates and events (each keyed by current), lower, upper and error_pct.
+proc measure::rate_slopes {steps times levels supply} {
+    set rates [dict create]
+    set found [dict create]
+    foreach step $steps {
+        lassign $step start stop current
+        set events [events_between $times $levels $supply $start $stop]
+        dict set rates $current [event_rate $events]
+        dict set found $current $events
+    }
+    set currents [lsort -real [dict keys $rates]]
+    if {[llength $currents] != 3} {
+        error "measure: three DC steps are needed, not [llength $currents]"
+    }
+    lassign $currents low middle high
+    set lower [expr {($middle - $low) / ([dict get $rates $middle] - [dict get $rates $low])}]
+    set upper [expr {($high - $middle) / ([dict get $rates $high] - [dict get $rates $middle])}]
+    return [dict create rates $rates events $found lower $lower upper $upper \
+                error_pct [expr {abs($upper / $lower - 1.0) * 100.0}]]
+}
+
+# Print the charge per event of each step of a rate_slopes result
+proc measure::print_charges {slopes} {
+    dict for {current rate} [dict get $slopes rates] {
+        set label [string map {. p} [format %g [expr {$current * 1e9}]]]
+        puts "charge_fc_${label}na = [format %.4f [expr {$current / $rate * 1e15}]]"
+    }
+}
+
 # Slope of a waveform over the longest stretch of a window free of
 # events, leaving SETTLE seconds after the window's start and after each
 # event. Returns a dict of slope and seconds (the stretch's length).

@@ -144,29 +144,11 @@ proc report {folder} {
     set current [lmap a $comparator b $monostable {expr {$a + $b}}]
     puts "post_event: [llength $times] samples at $supply V"
 
-    # charge per event at each DC step
-    set rates [dict create]
-    foreach step [measure::records_of $records step] {
-        lassign $step start stop input
-        set found [measure::events_between $times $events $supply $start $stop]
-        set rate [measure::event_rate $found]
-        dict set rates $input [list $rate $found]
-        set label [string map {. p} [format %g [expr {$input * 1e9}]]]
-        puts "charge_fc_${label}na = [format %.4f [expr {$input / $rate * 1e15}]]"
-    }
-    set inputs [lsort -real [dict keys $rates]]
-    if {[llength $inputs] != 3} {
-        error "post_event: three DC steps are needed, not [llength $inputs]"
-    }
-    lassign $inputs low middle high
-    set rate_low [lindex [dict get $rates $low] 0]
-    set rate_middle [lindex [dict get $rates $middle] 0]
-    set rate_high [lindex [dict get $rates $high] 0]
-
-    # charge per event from the rate slopes
-    set lower [expr {($middle - $low) / ($rate_middle - $rate_low)}]
-    set upper [expr {($high - $middle) / ($rate_high - $rate_middle)}]
-    puts "slope_error_pct = [format %.4f [expr {abs($upper / $lower - 1.0) * 100.0}]]"
+    # charge per event at each DC step and from the rate slopes
+    set slopes [measure::rate_slopes [measure::records_of $records step] $times $events $supply]
+    measure::print_charges $slopes
+    puts "slope_error_pct = [format %.4f [dict get $slopes error_pct]]"
+    set high [lindex [lsort -real [dict keys [dict get $slopes rates]]] end]
 
     # pulse, event and phase timing over the whole record
     set pulses [event::widths $times $phi_d $half]
@@ -228,7 +210,7 @@ proc report {folder} {
     lassign [lindex [measure::records_of $records idle] 0] idle_start idle_stop
     set idle [expr {[event::integral $times $current $idle_start $idle_stop] / ($idle_stop - $idle_start)}]
     puts "idle_na = [format %.3f [expr {$idle * 1e9}]]"
-    set found [lrange [lindex [dict get $rates $high] 1] 1 end]
+    set found [lrange [dict get $slopes events $high] 1 end]
     set first [lindex $found 0]
     set last [lindex $found end]
     set charge [expr {[event::integral $times $current $first $last] - $idle * ($last - $first)}]

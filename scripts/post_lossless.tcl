@@ -11,28 +11,13 @@ proc report {folder} {
     set levels [lindex [dict keys $table] 1]
     set levels [measure::column $table $levels]
 
-    # rate and apparent charge per event of each step
-    set rates [dict create]
-    foreach step [measure::records_of $records step] {
-        lassign $step start stop current
-        set events [measure::events_between $times $levels $supply $start $stop]
-        set rate [measure::event_rate $events]
-        dict set rates $current $rate
-        set label [string map {. p} [format %g [expr {$current * 1e9}]]]
-        puts "charge_fc_${label}na = [format %.4f [expr {$current / $rate * 1e15}]]"
-    }
-    set currents [lsort -real [dict keys $rates]]
-    if {[llength $currents] != 3} {
-        error "post_lossless: three steps are needed, not [llength $currents]"
-    }
-    lassign $currents low middle high
-
-    # charge per event from the rate slopes
-    set lower [expr {($middle - $low) / ([dict get $rates $middle] - [dict get $rates $low])}]
-    set upper [expr {($high - $middle) / ([dict get $rates $high] - [dict get $rates $middle])}]
-    puts "slope_charge_low_fc = [format %.4f [expr {$lower * 1e15}]]"
-    puts "slope_charge_high_fc = [format %.4f [expr {$upper * 1e15}]]"
-    puts "slope_error_pct = [format %.4f [expr {abs($upper / $lower - 1.0) * 100.0}]]"
+    # charge per event of each step and from the rate slopes
+    set slopes [measure::rate_slopes [measure::records_of $records step] $times $levels $supply]
+    measure::print_charges $slopes
+    puts "slope_charge_low_fc = [format %.4f [expr {[dict get $slopes lower] * 1e15}]]"
+    puts "slope_charge_high_fc = [format %.4f [expr {[dict get $slopes upper] * 1e15}]]"
+    puts "slope_error_pct = [format %.4f [dict get $slopes error_pct]]"
+    set middle [lindex [lsort -real [dict keys [dict get $slopes rates]]] 1]
 
     # frame at the middle step: its count against its events' charge
     set frame [lindex [measure::records_of $records frame] 0]
@@ -41,7 +26,7 @@ proc report {folder} {
     }
     lassign $frame start stop
     set count [measure::bus_value [lrange $frame 2 end] $supply]
-    set expected [expr {[dict get $rates $middle] * ($stop - $start)}]
+    set expected [expr {[dict get $slopes rates $middle] * ($stop - $start)}]
     puts "frame_count = $count"
     puts "frame_expected = [format %.3f $expected]"
     puts "count_error = [format %.4f [expr {abs($count - $expected)}]]"

@@ -9,3 +9,5 @@ The cause is in the integration method as much as in the circuit. Second-order g
 Every deck now runs with first-order gear (maxord=1), trtol=1, gmin=1e-15 and abstol=1e-14, set once in the configuration's [spice] options. Backward Euler is L-stable, so the edges neither ring nor stall, and it still conserves charge on the capacitors, which is what the counting rows measure. It costs run time: the frames record, with its 1100 packets and about 100 dumps, took over 30 minutes at tt, and the longest benches set the CI time. A monostable whose edges second-order gear can follow is the fix to look for, since it would bring the frames bench back to a few minutes.
 
 The power-up benches start with uic, since the supplies ramp from zero and an operating point at zero supply only converged through ngspice's transient fallback.
+
+The monostable has since been rebuilt without latches (event-monostable.md), and every deck now runs with second-order gear at the configuration's reltol=1e-4 and chgtol=1e-16, with no maxord, trtol, gmin or abstol. The cost of that is in event-run-cost.md.

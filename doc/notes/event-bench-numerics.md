@@ -1,6 +1,6 @@
 # Event path bench numerics
 
-The event_path bench runs with the configuration's method=gear reltol=1e-4 at the default order and adds two settings of its own: chgtol=1e-16 and a step ceiling of 20 ns (tran 20n). It sets no maxord, trtol, gmin or abstol.
+The event_path bench runs with the configuration's method=gear reltol=1e-4 chgtol=1e-16 at the default order, and adds a step ceiling of 20 ns (tran 20n) of its own. It sets no maxord, trtol, gmin or abstol. The chgtol was first the bench's own setting and is now the configuration's, because the channel benches stop at the first dump without it (event-run-cost.md).
 
 ## Charge tolerance
 
