@@ -14,10 +14,11 @@ namespace eval sweep {
         {sweeps/core_crossings.toml core_write}
     }
 
-    # mismatch samples beyond the configurations' own rows
+    # mismatch samples beyond the configurations' own rows, with the figures
+    # of each sample that the record lists, whether or not every sample ran
     variable mismatch_runs {
-        {signoff/chargecount.toml event_path}
-        {signoff/core.toml core_write}
+        {signoff/chargecount.toml event_path {nonoverlap_ns slope_error_pct pulse_ns pulse_max_ns recovery_margin_ns supply_charge_pc}}
+        {sweeps/core_mismatch.toml core_write {residual_pa}}
     }
     variable samples 20
 }
@@ -67,6 +68,36 @@ proc sweep::run {config bench arguments} {
     return [dict create bench $bench config $config verdicts $verdicts failures $failures values $values]
 }
 
+# Figures of each sample in a bench's run folder (spec/BENCH/*_sample_N),
+# read from its post.log lines 'name = value': a list of {sample values},
+# sorted by sample, where values holds one entry per name in NAMES, '-' for a
+# sample that printed none (a run that stopped).
+proc sweep::sample_figures {folder names} {
+    set found {}
+    foreach path [glob -nocomplain -types d -directory $folder *_sample_*] {
+        if {![regexp {_sample_(\d+)$} $path -> sample]} {
+            continue
+        }
+        set figures [dict create]
+        set log [file join $path post.log]
+        if {[file readable $log]} {
+            set channel [open $log r]
+            foreach line [split [read $channel] "\n"] {
+                if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
+                    dict set figures $name $value
+                }
+            }
+            close $channel
+        }
+        set values [lmap name $names {expr {[dict exists $figures $name] ? [dict get $figures $name] : "-"}}]
+        lappend found [list $sample $values]
+    }
+    if {[llength $found] == 0} {
+        error "sweep: no sample folders in $folder"
+    }
+    return [lsort -integer -index 0 $found]
+}
+
 # Lines of a markdown record: each run's values by row and point, then
 # signoff's verdict on each row, then the runs that gave no figure
 proc sweep::record {title generator runs} {
@@ -86,9 +117,30 @@ proc sweep::record {title generator runs} {
         foreach failure [dict get $run failures] {
             lappend lines "- failed: $failure"
         }
+        if {[dict exists $run samples]} {
+            set names [dict get $run names]
+            lappend lines "" "Figures of each sample, from its post.log (- where the sample printed none):" "" \
+                "| Sample | [join $names { | }] |" "|---|[string repeat ---| [llength $names]]"
+            foreach pair [dict get $run samples] {
+                lappend lines "| [lindex $pair 0] | [join [lindex $pair 1] { | }] |"
+            }
+        }
         lappend lines ""
     }
     return $lines
+}
+
+# Number of runs that gave no figure or that signoff found short of a row:
+# the sweep writes them into its record and then fails
+proc sweep::misses {runs} {
+    set count 0
+    foreach run $runs {
+        set short [lsearch -all -inline -regexp [dict get $run verdicts] {^row [^,]+, (missed|not measured)}]
+        if {[llength [dict get $run failures]] || [llength $short]} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # Write LINES to PATH under the project
@@ -120,8 +172,17 @@ proc sweep::main {what} {
                 "scripts/sweep.tcl corners (make corners), $stamp" $runs]
         }
         mismatch {
-            foreach pair $mismatch_runs {
-                lappend runs [run {*}$pair [list --corner tt --samples $samples]]
+            foreach entry $mismatch_runs {
+                lassign $entry config bench names
+                set result [run $config $bench [list --corner tt --samples $samples]]
+                set folder [file join $root build signoff "[file rootname [file tail $config]].sim.$bench" spec $bench]
+                if {[catch {sample_figures $folder $names} figures]} {
+                    dict lappend result failures $figures
+                } else {
+                    dict set result samples $figures
+                    dict set result names $names
+                }
+                lappend runs $result
             }
             write doc/mismatch.md [record "Mismatch at tt, $samples samples" \
                 "scripts/sweep.tcl mismatch (make mismatch), $stamp" $runs]
@@ -129,6 +190,10 @@ proc sweep::main {what} {
         default {
             error "sweep: say corners or mismatch, not '$what'"
         }
+    }
+    set count [misses $runs]
+    if {$count} {
+        error "sweep: $count of [llength $runs] runs missed a row or gave no figure; see the record"
     }
 }
 

@@ -41,6 +41,53 @@ test sweep-4 {a failed run stays in the record beside signoff's verdicts} -body 
         [expr {"- failed: core_write ff_1v08_70c: ngspice: timestep too small" in $lines}]
 } -result {1 1 1}
 
+test sweep-5 {runs with a failure or a short row are counted, met runs are not} -body {
+    set met [dict create verdicts {{row event_pulse, met on the schematic: 380 ns (at least 250) at tt}} failures {}]
+    set short [dict create verdicts {{row event_pulse, met: 380 ns} {row event_charge, missed: 0.2 pC (at most 0.15) at tt}} failures {}]
+    set empty [dict create verdicts {{row event_nonoverlap_mismatch, not measured: 1 of 20 runs gave no value}} failures {}]
+    set failed [dict create verdicts {} failures {{signoff sim exited with 1}}]
+    list [sweep::misses [list $met]] [sweep::misses [list $short $met]] [sweep::misses [list $met $short]] \
+        [sweep::misses [list $empty $failed $met]]
+} -result {0 1 1 2}
+
+# a bench folder with samples 1, 2 and 10; sample 2 stopped before its post
+proc sample_folder {} {
+    set folder [file join [temporaryDirectory] sweep_samples]
+    file delete -force $folder
+    foreach {name text} {
+        tt_sample_1 "post_event: 100 samples\npulse_ns = 315.6\nnonoverlap_ns = 6.99\n"
+        tt_sample_10 "pulse_ns = 381.4\nnonoverlap_ns = 8.14\n"
+        tt {pulse_ns = 374.9}
+    } {
+        file mkdir [file join $folder $name]
+        set channel [open [file join $folder $name post.log] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    file mkdir [file join $folder tt_sample_2]
+    return $folder
+}
+
+test sweep-6 {each sample's figures in sample order, '-' for a sample that stopped} -body {
+    sweep::sample_figures [sample_folder] {nonoverlap_ns pulse_ns}
+} -result {{1 {6.99 315.6}} {2 {- -}} {10 {8.14 381.4}}}
+
+test sweep-7 {a folder without samples fails} -body {
+    set folder [file join [temporaryDirectory] sweep_none]
+    file mkdir [file join $folder tt]
+    sweep::sample_figures $folder {pulse_ns}
+} -returnCodes error -match glob -result {sweep: no sample folders in *}
+
+test sweep-8 {the record lists each sample's figures} -body {
+    set run [dict create bench event_path config c.toml verdicts {} failures {} values {} \
+        names {nonoverlap_ns pulse_ns} samples {{1 {6.99 315.6}} {2 {- -}}}]
+    set lines [sweep::record Title "a generator" [list $run]]
+    list [expr {"| Sample | nonoverlap_ns | pulse_ns |" in $lines}] [expr {"| 2 | - | - |" in $lines}] \
+        [expr {"|---|---|---|" in $lines}]
+} -result {1 1 1}
+
+file delete -force [file join [temporaryDirectory] sweep_samples] [file join [temporaryDirectory] sweep_none]
+
 foreach name [glob -nocomplain -directory [temporaryDirectory] sweep*.csv] {
     file delete $name
 }
