@@ -42,14 +42,14 @@ The extraction puts 0 fF between OUT and N and 0.031 fF between OUT and G (doc/n
 
 ## Results
 
-Run A is `signoff run signoff/chargecount.toml` on 2026-12-21 (05:51 to {RUN_A_END} UTC) on the circuits, benches and signoff configurations of commit 43e180d; the commits that add this README change none of them. It ended in {RUN_A_VERDICT}. Every bench that includes the core (frames, lossless, startup, darkres) simulates the core from its extracted layout inside the transistor channel; the other blocks are schematics. The loop benches (ctia_loop, write_loop) and event_path use the CTIA and reset network schematics with the wire loads read from the core's extraction, because their AC loop break sits on a node inside the core. ss_cold is ss, 1.08 V, 0 C with worst-case passives; ff_hot is ff, 1.32 V, 70 C with best-case passives. The mismatch column gives the range over the configuration's fixed-seed samples at tt: 4 for the dark residual (locked), 4 for the event path.
+Run A is `signoff run signoff/chargecount.toml` on 2026-12-21 (05:48 to 06:55 UTC) on the circuits, benches and signoff configurations of commit 43e180d; the commits that add this README change none of them. It ended in SIGNOFF OPEN: lock and the planted fault passed, and 18 of the 24 specification items passed; the other six are the rows of the model, the logic bench and the flow, which are not built yet and stand in signoff/pending. Every bench that includes the core (frames, lossless, startup, darkres) simulates the core from its extracted layout inside the transistor channel; the other blocks are schematics, which is why signoff's own record marks these figures as schematic ones. The loop benches (ctia_loop, write_loop) and event_path use the CTIA and reset network schematics with the wire loads read from the core's extraction, because their AC loop break sits on a node inside the core. ss_cold is ss, 1.08 V, 0 C with worst-case passives; ff_hot is ff, 1.32 V, 70 C with best-case passives. The mismatch column gives the range over the configuration's fixed-seed samples at tt: 4 for the dark residual (locked), 4 for the event path.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch (tt) | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
 | lossless: charge per event over 2 to 5 nA against 0.5 to 2 nA | at most 1% | 0.629% | 0.630% | 0.712% | | extracted core | lossless |
 | counting: frame count at 2 nA | at most 1 count | 0.056 | 0.242 | 0.607 | | extracted core | lossless |
-| frame_counts: worst of 0.5, 2, 5 nA frames with packets | at most 1 count | {FRAMES_ERR} | | | | extracted core | frames |
-| power: both rails over the 5 nA frame | at most 1.5 uW | {FRAMES_POWER} | | | | extracted core | frames |
+| frame_counts: worst of 0.5, 2, 5 nA frames with packets | at most 1 count | 0.42 (6, 24 and 66 counts against 6.00, 24.42 and 65.58) | | | | extracted core | frames |
+| power: both rails over the 5 nA frame | at most 1.5 uW | 1.21 uW | | | | extracted core | frames |
 | dark_residual, 1 ms after hold, at 0.5 / 4 nA | at most 120 pA (stretch 40) | 3.69 / 20.97 pA | 3.05 / 16.55 pA | 4.41 / 28.69 pA | 19.6 to 25.3 pA at 4 nA | extracted core | darkres |
 | dark_calibration: residual plus 3 sigma of frozen noise, at 0.5 / 4 nA | at most 120 pA (stretch 40) | 13.8 / 95.2 pA | 14.0 / 93.2 pA | 14.1 / 100.6 pA | 93.2 to 103.6 pA at 4 nA | extracted core | darkres |
 | frozen noise, rms, at 0.5 / 4 nA (.noise estimate) | | 3.36 / 24.8 pA | 3.64 / 25.6 pA | 3.24 / 24.0 pA | 24.6 to 26.1 pA | extracted core | darkres |
@@ -72,18 +72,18 @@ Beyond the configurations' own corners, `make corners` runs each block's shortes
 
 ### Run cost
 
-CPU seconds from ngspice's rusage at the end of each deck, in run A (one thread each):
+CPU seconds from ngspice's rusage at the end of each deck, one thread each, in the CI run below (run A's are about half as large again, since `make mismatch` ran beside it on the same cores):
 
 | Bench | tt | ss_cold | ff_hot | Runs |
 |---|---|---|---|---|
-| frames | {FRAMES_CPU} | | | 1 |
-| lossless | 1369 | 1284 | 1506 | 3 |
-| darkres (transient and .noise) | 330 / 377 | 361 / 377 | 379 / 314 | 6, and 4 mismatch samples of 262 to 293 |
-| startup | 52 / 60 | 60 / 64 | 55 / 61 | 6 |
-| event_path | 134 | 133 | 162 | 3, and 4 mismatch samples of 122 to 139 |
-| ctia_loop, write_loop | 5, 3 to 4 | 4, 2 to 3 | 4, 3 to 4 | 9 |
+| frames | 2346 | | | 1 |
+| lossless | 1316 | 1251 | 1410 | 3 |
+| darkres (transient and .noise), 0.5 / 4 nA | 269 / 299 | 284 / 299 | 301 / 304 | 6, and 4 mismatch samples of 257 to 291 |
+| startup, 0.5 / 4 nA | 50 / 52 | 60 / 59 | 56 / 57 | 6 |
+| event_path | 146 | 133 | 161 | 3, and 4 mismatch samples of 141 to 153 |
+| ctia_loop; write_loop | 4; 4 | 4; 1 to 3 | 3; 3 | 9 |
 
-The frames record sets CI's wall time: it takes {FRAMES_CPU_MIN} CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone with an empty HOME took {CI_WALL} on 8 cores ({CI_CPU} CPU minutes) and ended in SIGNOFF OPEN; the plan's 30 minutes are missed for the same reason.
+The frames record sets CI's wall time: it takes 39 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone of commit f77a01b with an empty HOME took 47.8 minutes of wall time on 8 cores (169 CPU minutes), 2026-12-21 06:34 to 07:22 UTC. It printed the same figures as run A, ended in SIGNOFF OPEN for the channel (lock N/A, since CI has no lock to compare with) and SIGNOFF PASS for the core. The plan's 30 minutes are missed because of the frames record, which signoff starts only after several other benches.
 
 ## Use
 
@@ -100,7 +100,7 @@ The project needs ngspice 45, Icarus Verilog 13, Magic, KLayout, the IHP SG13G2 
 signoff/pending lists, with their reasons:
 
 - the real-number model of the channel, the logic bench around it, the controller's OpenROAD flow, their planted faults and the datasheet, which are not built yet, and the six specification rows that need them;
-- the frames record's run cost, {FRAMES_CPU_MIN} CPU minutes against the plan's 8 (doc/notes/event-run-cost.md);
+- the frames record's run cost, 39 CPU minutes against the plan's 8 (doc/notes/event-run-cost.md);
 - sample 14 of `make mismatch`'s event_path samples, where ngspice stops at 77.55 us; two circuit changes moved the stop to other samples and were dropped (doc/notes/event-mismatch-sample-stop.md).
 
 Known and not mended here: the monostable's inner nets and the comparator carry no estimated wiring, and the timers' ramps take their capacitance from the detectors' gates, so the pulse, recovery and phase times move once those blocks are drawn. At ff_hot the comparator and monostable draw 71 nA idle and the monostable averages 88 nA at 5 nA input (19 nA at tt, against its 20 nA share); power is specified at tt only (doc/notes/bias-current-budget.md).
