@@ -36,9 +36,6 @@ XH3 OUTC FOURTH VDD VSS comparator_detector
 
 
 .subckt comparator_detector Y A VDD VSS l=0.45u w=0.15u
-* drain and source junctions of minimum diffusions (0.34 um beside the gate):
-* without them the output held only overlap capacitance, and ngspice lost its
-* edge in a mismatch sample (doc/notes/event-mismatch-sample-stop.md)
-XMP Y A VDD VDD sg13_hv_pmos w={w} l={l} as={w*0.34u} ad={w*0.34u} ps={2*(w+0.34u)} pd={2*(w+0.34u)}
-XMN Y A VSS VSS sg13_hv_nmos w={w} l={l} as={w*0.34u} ad={w*0.34u} ps={2*(w+0.34u)} pd={2*(w+0.34u)}
+XMP Y A VDD VDD sg13_hv_pmos w={w} l={l}
+XMN Y A VSS VSS sg13_hv_nmos w={w} l={l}
 .ends comparator_detector

@@ -101,6 +101,6 @@ signoff/pending lists, with their reasons:
 
 - the real-number model of the channel, the logic bench around it, the controller's OpenROAD flow, their planted faults and the datasheet, which are not built yet, and the six specification rows that need them;
 - the frames record's run cost, 39 CPU minutes against the plan's 8 (doc/notes/event-run-cost.md);
-- sample 14 of `make mismatch`'s event_path samples, where ngspice stops at 77.55 us; two circuit changes moved the stop to other samples and were dropped (doc/notes/event-mismatch-sample-stop.md).
+- sample 14 of `make mismatch`'s event_path samples, where ngspice stops at 77.55 us; three circuit changes each moved the stop to other samples and were dropped (doc/notes/event-mismatch-sample-stop.md).
 
 Known and not mended here: the monostable's inner nets and the comparator carry no estimated wiring, and the timers' ramps take their capacitance from the detectors' gates, so the pulse, recovery and phase times move once those blocks are drawn. At ff_hot the comparator and monostable draw 71 nA idle and the monostable averages 88 nA at 5 nA input (19 nA at tt, against its 20 nA share); power is specified at tt only (doc/notes/bias-current-budget.md).

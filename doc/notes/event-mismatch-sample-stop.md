@@ -10,6 +10,7 @@ Attempts, each a full `make mismatch` (20 samples) unless said otherwise:
 |---|---|
 | 1 fF of estimated wiring on each inner net of the comparator (FIRST, SECOND, THIRD, FOURTH) | sample 14 ran through; samples 3 (43.6 us), 9 (113 us) and 15 (initial time point) stopped instead, each naming ibias |
 | 100 fF from IBIAS to VSS in the bias block, without the comparator wiring | samples 3, 9, 14 and 15 of the previous draw ran through when rerun by hand; in the full sweep sample 9 stopped at 120.5 us, naming ibias (the by-hand runs had the capacitor at the end of the block; an added device can change the draws of the devices after it, so the samples of the sweep were other circuits) |
+| junction areas and perimeters (0.34 um of diffusion beside the gate) on the thick-oxide detectors of the comparator and the monostable, on commit 05c1361 | sample 14 ran through by hand and in the sweep; samples 4 and 9 then found no operating point ("transient op failed, timestep too small", naming ibias at the initial time point), and sample 4 is one of the configuration's own four, so CI would have failed |
 | sample 14 with a 10 ns or 5 ns step limit, or a 13 TOhm shunt on every node, by hand | ran to the end |
 
-Neither circuit change removed the failure; each moved it to other samples, so both were dropped and the design is that of commit 43e180d. The step limit and the shunt are not taken either, because they would hide the failure rather than mend it. A failure that moves from sample to sample with any change of the draw, and that names the first node of the list, points at a Newton step that finds no solution at one edge of a fast node with almost no charge: the detectors' outputs in the comparator and the monostable. A redesign of those chains with fewer nanosecond edges is the same work that the frames record's run cost needs (event-run-cost.md), and is left for it.
+None of the three circuit changes removed the failure; each moved it to other samples, so all three were dropped and the design is that of commit 43e180d. In the third, `make corners` on the same commit met every row at the crossings, but the event_path bench's own sample 4 stopped there too. The step limit and the shunt are not taken either, because they would hide the failure rather than mend it. A failure that moves from sample to sample with any change of the draw, and that names the first node of the list, points at a Newton step that finds no solution at one edge of a fast node with almost no charge: the detectors' outputs in the comparator and the monostable. A redesign of those chains with fewer nanosecond edges is the same work that the frames record's run cost needs (event-run-cost.md), and is left for it.
