@@ -72,7 +72,7 @@ Beyond the configurations' own corners, `make corners` runs each block's shortes
 
 ### Run cost
 
-CPU seconds from ngspice's rusage at the end of each deck, one thread each, in the CI run below (run A's are about half as large again, since `make mismatch` ran beside it on the same cores):
+CPU seconds from ngspice's rusage at the end of each deck, one thread each, in the first CI run below, on commit f77a01b (run A's are about half as large again, since `make mismatch` ran beside it on the same cores):
 
 | Bench | tt | ss_cold | ff_hot | Runs |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ CPU seconds from ngspice's rusage at the end of each deck, one thread each, in t
 | event_path | 146 | 133 | 161 | 3, and 4 mismatch samples of 141 to 153 |
 | ctia_loop; write_loop | 4; 4 | 4; 1 to 3 | 3; 3 | 9 |
 
-The frames record sets CI's wall time: it takes 39 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone of commit f77a01b with an empty HOME took 47.8 minutes of wall time on 8 cores (169 CPU minutes), 2026-12-21 06:34 to 07:22 UTC. It printed the same figures as run A, ended in SIGNOFF OPEN for the channel (lock N/A, since CI has no lock to compare with) and SIGNOFF PASS for the core. The plan's 30 minutes are missed because of the frames record, which signoff starts only after several other benches.
+The frames record sets CI's wall time: it takes 39 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone with an empty HOME took 47.8 minutes of wall time on 8 cores (169 CPU minutes) on commit f77a01b (2026-12-21 06:34 to 07:22 UTC, its first 20 minutes beside run A's frames record on one core), and 47.6 minutes (165 CPU minutes) on commit 5cecf42, whose circuits, benches and configurations are the same (07:40 to 08:28 UTC, alone). Both printed the same figures as run A and ended in SIGNOFF OPEN for the channel (lock N/A, since CI has no lock to compare with) and SIGNOFF PASS for the core. The plan's 30 minutes are missed because of the frames record, which starts about six minutes into the channel's signoff run and then takes 39 CPU minutes on one core.
 
 ## Use
 
