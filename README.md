@@ -83,7 +83,7 @@ CPU seconds from ngspice's rusage at the end of each deck, one thread each, in t
 | event_path | 146 | 133 | 161 | 3, and 4 mismatch samples of 141 to 153 |
 | ctia_loop; write_loop | 4; 4 | 4; 1 to 3 | 3; 3 | 9 |
 
-The frames record sets CI's wall time: it takes 39 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone with an empty HOME took 47.8 minutes of wall time on 8 cores (169 CPU minutes) on commit f77a01b (2026-12-21 06:34 to 07:22 UTC, its first 20 minutes beside run A's frames record on one core), and 47.6 minutes (165 CPU minutes) on commit 5cecf42, whose circuits, benches and configurations are the same (07:40 to 08:28 UTC, alone). Both printed the same figures as run A and ended in SIGNOFF OPEN for the channel (lock N/A, since CI has no lock to compare with) and SIGNOFF PASS for the core. The plan's 30 minutes are missed because of the frames record, which starts about six minutes into the channel's signoff run and then takes 39 CPU minutes on one core.
+The frames record sets CI's wall time: it takes 39 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone with an empty HOME took 47.8 minutes of wall time on 8 cores (169 CPU minutes) on commit f77a01b (2026-12-21 06:34 to 07:22 UTC, its first 20 minutes beside run A's frames record on one core), and 47.6 minutes (165 CPU minutes) on commit 5cecf42, whose circuits, benches and configurations are the same (07:40 to 08:28 UTC, alone). Both printed the same figures as run A and ended in SIGNOFF OPEN for the channel (lock N/A, since CI has no lock to compare with) and SIGNOFF PASS for the core. The plan's 30 minutes are missed because of the frames record, which starts a few minutes into the channel's signoff run and then takes 39 CPU minutes on one core.
 
 ## Use
 
