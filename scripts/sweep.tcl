@@ -48,7 +48,8 @@ proc sweep::read_values {path} {
 
 # Run one bench with signoff sim and return a dict of its output lines:
 # verdicts (signoff's own 'row' lines), failures (runs that gave no
-# figure) and values. A run that fails keeps its output.
+# figure), values, and folder (the bench's run folders). A run that fails
+# keeps its output.
 proc sweep::run {config bench arguments} {
     variable root
     set name [file rootname [file tail $config]]
@@ -57,15 +58,16 @@ proc sweep::run {config bench arguments} {
     set lines [split $output "\n"]
     set verdicts [lsearch -all -inline -regexp $lines {^row }]
     set failures [lsearch -all -inline -regexp $lines {^\S+ [^:]*: (ngspice|the (post|command) of bench)}]
-    set path [file join $root build signoff $name.sim.$bench spec values.csv]
-    if {[catch {read_values $path} values]} {
+    set spec [file join $root build signoff $name.sim.$bench spec]
+    if {[catch {read_values [file join $spec values.csv]} values]} {
         lappend failures $values
         set values {}
     }
     if {$code && [llength $failures] == 0} {
         lappend failures "signoff sim exited with $code: [lindex $lines end]"
     }
-    return [dict create bench $bench config $config verdicts $verdicts failures $failures values $values]
+    return [dict create bench $bench config $config verdicts $verdicts failures $failures values $values \
+        folder [file join $spec $bench]]
 }
 
 # Figures of each sample in a bench's run folder (spec/BENCH/*_sample_N),
@@ -175,8 +177,7 @@ proc sweep::main {what} {
             foreach entry $mismatch_runs {
                 lassign $entry config bench names
                 set result [run $config $bench [list --corner tt --samples $samples]]
-                set folder [file join $root build signoff "[file rootname [file tail $config]].sim.$bench" spec $bench]
-                if {[catch {sample_figures $folder $names} figures]} {
+                if {[catch {sample_figures [dict get $result folder] $names} figures]} {
                     dict lappend result failures $figures
                 } else {
                     dict set result samples $figures

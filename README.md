@@ -36,7 +36,7 @@ The calibration runs on a 10 MHz clock after reset: auto-zero from the start (C_
 
 ![core layout](doc/core_layout.png)
 
-The core is one Magic cell of 128.15 x 80.53 um (10320 um2), drawn by layout/core.tcl (`make core`, which also writes the picture above). Cint and Creset are one common-centroid array of four 50 fF units with dummies; C_AZ, Chold and the loop capacitor sit beside it. signoff/core.toml checks it: DRC clean, LVS matched against circuits/core.spice, and the core_residual row (net input current of the core alone 20 to 60 us after hold) at every corner on the capacitance-only extraction.
+The core is one Magic cell of 128.15 x 80.53 um (10320 um2, the area that run B below reports), drawn by layout/core.tcl (`make core`, which also writes the picture above). Cint and Creset are one common-centroid array of four 50 fF units with dummies; C_AZ, Chold and the loop capacitor sit beside it. signoff/core.toml checks it: DRC clean, LVS matched against circuits/core.spice, and the core_residual row (net input current of the core alone 20 to 60 us after hold) at every corner on the capacitance-only extraction.
 
 The extraction puts 0 fF between OUT and N and 0.031 fF between OUT and G (doc/notes/layout-hold-coupling.md). At hold OUT falls from its write level to VREF, 0.29 V at ss_cold and 4 nA in run A below, so the coupling moves G by 9.0 uV, which is 1.2 pA of copier current (4 nA x 9.0 uV / 30.4 mV of n·UT, from run A's darkres bench): about 7% of the 16.6 pA residual there. This is a hand estimate from the extracted capacitance and run A's figures; the residual itself is simulated with the extracted core.
 
@@ -101,6 +101,7 @@ signoff/pending lists, with their reasons:
 
 - the real-number model of the channel, the logic bench around it, the controller's OpenROAD flow, their planted faults and the datasheet, which are not built yet, and the six specification rows that need them;
 - the frames record's run cost, 39 CPU minutes against the plan's 8 (doc/notes/event-run-cost.md);
+- the stretch row dark_calibration_stretch (40 pA), missed at 4 nA at every corner (best 93.2 pA at ss_cold), since the frozen noise alone is about 75 pA at 3 sigma;
 - sample 14 of `make mismatch`'s event_path samples, where ngspice stops at 77.55 us; three circuit changes each moved the stop to other samples and were dropped (doc/notes/event-mismatch-sample-stop.md).
 
 Known and not mended here: the monostable's inner nets and the comparator carry no estimated wiring, and the timers' ramps take their capacitance from the detectors' gates, so the pulse, recovery and phase times move once those blocks are drawn. At ff_hot the comparator and monostable draw 71 nA idle and the monostable averages 88 nA at 5 nA input (19 nA at tt, against its 20 nA share); power is specified at tt only (doc/notes/bias-current-budget.md).
