@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typ corners mismatch test unit core clean
+.PHONY: all rtl typ corners mismatch test unit core curve logic datasheet clean
 
 all: rtl
 
@@ -24,6 +24,24 @@ corners: rtl
 
 mismatch: rtl
 	tclsh scripts/sweep.tcl mismatch
+
+# Model curve at typical: block benches, model against the transistors,
+# then 10 pA to 5 nA in 3 ms frames
+MODEL_RUN := build/signoff/chargecount.sim.model/spec/model/tt
+
+curve: rtl
+	$(SIGNOFF) sim signoff/chargecount.toml model --corner tt
+	cp $(MODEL_RUN)/curve.csv doc/curve.csv
+	cp $(MODEL_RUN)/params.txt doc/model_params_tt.txt
+
+# Logic benches around the model, then the controller's flow
+logic:
+	$(SIGNOFF) sim signoff/chargecount.toml logic
+	$(SIGNOFF) sim signoff/chargecount.toml flow
+
+# Datasheet plots from the last signoff run and the model curve
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 # Unit tests of the measurements, the packet source and the logic
 unit: rtl

@@ -53,7 +53,7 @@ IIN in 0 PWL(0 0.5n 4u 0.5n 4.1u 2n 10u 2n 10.1u 0.5n 95u 0.5n 95.1u 2n 123u 2n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(comp) v(phi_d) v(phi_a) v(event) v(vdd) i(vcomp) i(vone)
+save v(in) v(out) v(comp) v(phi_d) v(phi_a) v(event) v(vdd) i(vcomp) i(vone)
 * Hold the step to 20 ns. A ramp or a slow comparator node then crosses its
 * detector's threshold over several steps, instead of one step having to
 * carry a whole chain of edges through Newton.
@@ -70,7 +70,7 @@ echo "step 123.1e-6 136e-6 5e-9" >> steps.txt
 echo "overload 136.1e-6 140e-6 50e-9" >> steps.txt
 let comparator_current = -i(vcomp)
 let monostable_current = -i(vone)
-wrdata event.dat v(out) v(comp) v(phi_d) v(phi_a) v(event) comparator_current monostable_current
+wrdata event.dat v(in) v(out) v(comp) v(phi_d) v(phi_a) v(event) comparator_current monostable_current
 rusage time
 .endc
 

@@ -82,3 +82,49 @@ The channel's plan was reviewed before any circuit was drawn, by readers who had
      - moderate
      - Each deck prints its CPU seconds from ngspice's rusage, and the README gives them with CI's wall time.
      - the README's run table and the CI log
+
+Review of the model, logic bench and flow
+-----------------------------------------
+
+The plan for the real-number model, its block benches, the logic benches, the controller's flow and their planted faults was read by a reviewer who had no part in it, with the specification, the architecture and the files. The reviewer worked the cases with the block benches' records, the model in Icarus and a monostable deck at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The circuit fault's entry named a patch that was not in the tree, so the fault could not be applied and CI would fail.
+     - serious
+     - The entry names the patch that exists, tests/faults/pulse_unit_from_vdd.patch.
+     - the fault check of signoff/chargecount.toml
+   * - M2
+     - IN sags by 184 uV per nA of CTIA current at ss_cold, and the copier's source follows it at 1/UT, so a 1 nA copier adds 7.8 pA per nA of signal. The model left this out and its period at 2 nA came out 0.78 to 0.86% short at every corner, using most of the row's 2% before any other error. The copier's share of a dump was scaled by n UT where the source acts at 1/UT, about 19% low at ss_cold.
+     - moderate
+     - The model bench reads IN's sag from the packet bench's levels before each dump and the model divides every input current by 1 + I_copy·sag/UT. The dump's share uses UT at the corner's temperature.
+     - model bench, model_agreement at every corner; model test of the sag (model-2a)
+   * - M3
+     - The first circuit fault (the pulse timer's detector left at default size) shortened the pulse only to 145 to 231 ns, which moved the packet by 0.6 to 5% and was caught by model_agreement at one corner at most.
+     - moderate
+     - The fault is now the pulse timer's last series unit taking its source from VDD, a copied line. The pulse ends long before the CTIA has taken the packet at every corner.
+     - the fault check on model_agreement
+   * - M4
+     - A frame's count moves by up to one count with the charge left on Cint at its two edges. With no packet growth at all the INL read 0.71 to 0.86 counts, so the figure measured quantisation more than nonlinearity.
+     - minor
+     - The curve credits each frame with the change of the charge held on Cint across it, read at the clock edge before each SYNC, where the controller splits the events between frames.
+     - model test of the credit (model-13a); the inl row
+   * - M5
+     - At ff_hot the copier of the packet bench, meant to be off, still sources 0.53 nA into IN. The packets then already lack that share of the copier's part of a dump, which the model counted again, and the packet fit sat 0.53 nA off in current.
+     - minor
+     - The leak is read from the packet bench's ramps, the packets are fitted against the CTIA's current less the leak, and the leak's share of each dump is added back.
+     - model bench at ff_hot
+   * - M6
+     - The packet's noise estimate integrates IN's noise from 1 kHz. Below that the 1/f noise is a slow drift common to the packets of a frame, which a per-packet draw does not represent.
+     - minor
+     - Not modelled. The datasheet says that the noise below 1 kHz is left out.
+     - datasheet, noise section
+

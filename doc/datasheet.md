@@ -1,0 +1,136 @@
+# igu-chargecount datasheet
+
+igu-chargecount is one readout channel for a direct-conversion CdTe pixel, for photon-integrating mammography at 15 to 37 keV. The detector's current is integrated on Cint by a CTIA. Each time the CTIA's output reaches VTH, a switched-capacitor reset moves one fixed packet of charge into the virtual ground while integration goes on, and a counter counts the packets of each frame. You read the frame's charge as COUNT times the packet, about 16 fC at typical. A dynamic current copier, written at each calibration, cancels the detector's dark current, and the CTIA's offset is sampled once per calibration.
+
+The channel is transistor-level IP on IHP SG13G2. The core (CTIA, reset network and dark memory) is drawn, the comparator, monostable and bias are schematics, and the frame controller is synthesisable SystemVerilog. A real-number SystemVerilog model of the whole channel comes with it.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.2 V | core rail, sg13_lv devices |
+| VSW | supply | 2.5 V | gate rail of the dark memory's thick-oxide write switch |
+| IN | analog | held at VREF | detector node; the detector's current flows out of it |
+| VREF | analog in | 0.35 V | virtual-ground level |
+| VTH | analog in | 0.50 V | comparator threshold; VTH - VREF sets the packet |
+| IBIAS | analog in | 100 nA into the pin from VDD | bias reference |
+| CLK | logic in | 10 MHz | controller clock |
+| RST_N | logic in | | low starts a calibration; release it at least 2 us after the supplies are up |
+| SYNC | logic in | | a rising edge ends one frame and starts the next; high and low for at least 200 ns each |
+| READY | logic out | | high from the end of the calibration; frames count while it is high |
+| COUNT[9:0] | logic out | | count of the last whole frame, saturating at 1023 |
+
+AZ, SAMPLE, SLOW, CLR, DUMP_EN and EVENT run between the controller and the analog channel inside the IP. EVENT pulses are at least 250 ns long, because the controller synchronises them with two flip-flops at 10 MHz.
+
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| VDD | 1.08 to 1.32 V |
+| VSW | 2.25 to 2.75 V |
+| Temperature | 0 to 70 C |
+| Input current | 0 to 5 nA (333 kHz of packets) |
+| Dark current | 0.5 to 4 nA |
+| Detector capacitance | 200 fF |
+| VREF, VTH source impedance | 1 kOhm |
+
+## Calibration and frames
+
+A calibration runs after RST_N is released, on the controller's clock. It must start each exposure, because the held dark current and the stored offset droop.
+
+| Step | From | To | What happens |
+|---|---|---|---|
+| Auto-zero | 0 | 10 us | Cint is shorted and C_AZ samples the CTIA's offset (AZ) |
+| Write switch closed | 5 us | | G is set to VREF with the copier off (SAMPLE) |
+| Dark write | 10 us | 140 us | the CTIA writes the dark current into the copier |
+| Loop capacitor | 120 us | 141 us | a 250 fF capacitor joins the write loop, which narrows the band of noise that G freezes (SLOW) |
+| Hold | 140 us | | the write switch opens |
+| Clear | 145 us | 155 us | Cint is emptied while C_AZ keeps its charge (CLR) |
+| Acquire | 155 us | | dumps are enabled and READY rises |
+
+Times count from the first clock edge that sees RST_N high behind the reset synchroniser. With RST_N released 2 us after a 10 us supply ramp, READY rises at 167.25 us at every corner (startup bench, run C). The dark current must flow during the whole calibration, since the copier stores what it sees.
+
+Frames follow each other without a gap. On each SYNC edge the ending frame's count moves to COUNT and the counter restarts. An EVENT edge that falls in the SYNC cycle is counted in the new frame, and the charge left on Cint at the edge is counted in the next frame, so no charge is lost at a boundary. The counter stops at 1023 and stays there until the frame ends.
+
+## Electrical characteristics
+
+Every figure below is from run C, `signoff run signoff/chargecount.toml` (see the README for its commit and date), except the core's residual, which is from run D, `signoff run signoff/core.toml`. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the comparator, monostable and bias as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with the wire loads read from the core's extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|---|
+| Charge per event at 2 nA (2 nA dark) | | 16.04 fC | 17.58 fC | 14.49 fC | extracted core |
+| Slope error of the charge per event, 0.5 to 5 nA | at most 1% | 0.629% | 0.630% | 0.712% | extracted core |
+| Frame count at 2 nA against its events' charge | at most 1 count | 0.056 | 0.242 | 0.607 | extracted core |
+| Frame counts at 0.5, 2 and 5 nA, 200 us frames, packets of 8.4 ke- | at most 1 count | 0.42 | | | extracted core |
+| Power over a 5 nA frame, both rails, logic apart | at most 1.5 uW | 1.21 uW | | | extracted core |
+| Dark residual 1 ms after hold, at 0.5 / 4 nA | at most 120 pA | 3.69 / 20.97 pA | 3.05 / 16.55 pA | 4.41 / 28.69 pA | extracted core |
+| Dark residual plus 3 sigma of frozen noise, at 0.5 / 4 nA | at most 120 pA | 13.8 / 95.2 pA | 14.0 / 93.2 pA | 14.1 / 100.6 pA | extracted core |
+| Start-up, 10 us supply ramp to READY | at most 200 us | 167.25 us | 167.25 us | 167.25 us | extracted core |
+| CTIA phase margin | at least 55 deg | 68.9 deg | 69.6 deg | 69.9 deg | schematic, wire loads |
+| Dark-write loop phase margin at 0.5 / 4 nA | at least 45 deg | 83.5 / 63.1 deg | 83.4 / 63.8 deg | 83.2 / 62.0 deg | schematic, wire loads |
+| Dump pulse, shortest / in overload | 250 to 800 ns | 375 / 651 ns | 423 / 644 ns | 400 / 620 ns | schematic, wire loads |
+| Gap between PHI_D and PHI_A | at least 2 ns | 7.46 ns | 13.25 ns | 5.13 ns | schematic, wire loads |
+| Supply charge of comparator and monostable per event | at most 0.15 pC at tt | 0.072 pC | 0.056 pC | 0.243 pC | schematic, wire loads |
+| Core's residual alone at 0.5 / 4 nA (run D) | at most 120 pA | 2.70 / 10.58 pA | 2.72 / 9.34 pA | 2.66 / 7.25 pA | extracted core |
+| Mean event period at 2 nA (1 nA dark), transistors | | 8.0158 us | 8.7783 us | 7.2499 us | extracted core |
+| Mean event period at 2 nA, model | within 2% of the transistors | 7.9473 us (0.855%) | 8.7034 us (0.853%) | 7.1916 us (0.804%) | model |
+| Integral nonlinearity, 3 ms frames, Poisson packets | at most 1 count (stretch) | 1.075 | 1.269 | 1.267 | model |
+
+The packet is the channel's own, about 14.5 to 17.6 fC by corner. It is set by Creset, VTH - VREF and the switches' injection, and its error against 15 fC is left to trim. What the rows hold is its constancy with input current and the counts against it.
+
+## Curves
+
+![Counts per 3 ms frame against input current](datasheet/counts.png)
+
+The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current (`make curve`, model parameters of run C's model bench at tt, doc/curve.csv). The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (6.6 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
+
+![Charge per event against input current](datasheet/charge.png)
+
+The points are the transistors' charge per event at 0.5, 2 and 5 nA with 2 nA of dark current (lossless bench, run C). The lines are the model's packet and its growth with input current at each corner, as the model bench finds them from the drawn core dumped by the bench (run C).
+
+![Dark residual at each corner](datasheet/residual.png)
+
+The bars give the net input current 1 ms after hold at each corner and dark current, alone and with 3 sigma of the noise that a calibration freezes (darkres bench, run C).
+
+## Noise
+
+ngspice's devices make no noise in a transient, so every noise figure here is an estimate from .noise analyses and is not a simulated noise record. Three terms are estimated, and the model draws each from a seeded random generator.
+
+| Term | tt | ss_cold | ff_hot | How it is estimated |
+|---|---|---|---|---|
+| Frozen dark-memory noise at 1 nA dark | 6.65 pA rms | 7.06 pA rms | 6.41 pA rms | noise on G at the end of the write, with the detector's shot noise, times the copier's gm (darkres_noise bench) |
+| Frozen dark-memory noise at 4 nA dark | 24.8 pA rms | 25.6 pA rms | 24.0 pA rms | the same, darkres bench |
+| Charge noise of one packet | 30.5 aC rms | 31.7 aC rms | 29.8 aC rms | IN's noise from 1 kHz to 1 GHz on Creset, with Creset's kT/C |
+| Comparator threshold noise | 276 uV rms | 243 uV rms | 376 uV rms | first stage referred to its input, up to 1/(2 pi) of the rise delay's inverse |
+
+Noise below 1 kHz is left out of the packet's estimate. It drifts slowly and is common to the packets of a frame, so it acts as a small gain error of the frame rather than as an error of each packet, and the model does not represent it.
+
+The frozen noise is a fixed offset for one calibration and changes from one calibration to the next. The packet noise, about 0.2% of a packet, adds to each count as an independent error. The threshold noise moves when a packet is taken, not its size.
+
+## Unmet limits
+
+| Row | Limit | Best figure | Reason |
+|---|---|---|---|
+| dark_calibration_stretch | at most 40 pA | 93.2 pA at 4 nA, ss_cold | 3 sigma of the frozen noise alone is about 75 pA at 4 nA |
+| inl (stretch) | at most 1 count | 1.075 counts at tt | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
+
+Both are stretch rows, which gate nothing. signoff/pending lists them with the project's other open items.
+
+## Layout
+
+![Core layout](core_layout.png)
+
+The core is one Magic cell of 128.15 x 80.53 um (10320 um2, run D). Cint and Creset form one common-centroid array of four 50 fF units with dummies, and C_AZ, Chold and the loop capacitor sit beside it.
+
+## Model
+
+model/chargecount_model.sv is a real-number model of the analog channel for Icarus Verilog (iverilog -g2012), to be run with the unchanged controller rtl/chargecount_ctrl.sv around it. It reads its parameters from a file named by +params=FILE, which the model bench writes at each corner (doc/model_params_tt.txt is the one of `make curve`). +seed=N seeds its random terms and +noise=0 turns them off.
+
+| Task or function | Use |
+|---|---|
+| set_currents(signal, dark) | DC signal and dark current out of IN, in amperes |
+| deposit(charge) | a detector charge packet in coulombs, now |
+| out_voltage() | OUT in volts |
+| dump_count(), dumped_charge() | dumps and their total charge since time 0 |
+
+OUT follows (I_signal + I_dark - I_copy)/Cint. A crossing of VTH fires a dump after the comparator's delay, the packet settles on OUT with the CTIA's time constant, and the monostable fires again after its recovery while OUT stays above VTH. The packet grows with the mean input current and shrinks with the dark current, because each dump lifts IN, where the copier's source sits. OUT is clamped at 0.2 V and 0.2 V below VDD, and charge beyond the clamp is lost.
