@@ -1,6 +1,7 @@
 # Charge-counting channel
 
 SIGNOFF ?= signoff
+LAYOUT := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl typ corners mismatch test unit core curve logic datasheet clean
@@ -15,21 +16,21 @@ build/rtl/chargecount_ctrl.vvp: rtl/chargecount_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # Whole channel at typical: power-up, calibration, then 200 us frames
-typ: rtl
+typ: rtl $(LAYOUT)
 	$(SIGNOFF) sim signoff/chargecount.toml frames --corner tt
 
 # Crossings of the ranges and mismatch samples, outside CI
-corners: rtl
+corners: rtl $(LAYOUT)
 	tclsh scripts/sweep.tcl corners
 
-mismatch: rtl
+mismatch: rtl $(LAYOUT)
 	tclsh scripts/sweep.tcl mismatch
 
 # Model curve at typical: block benches, model against the transistors,
 # then 10 pA to 5 nA in 3 ms frames
 MODEL_RUN := build/signoff/chargecount.sim.model/spec/model/tt
 
-curve: rtl
+curve: rtl $(LAYOUT)
 	$(SIGNOFF) sim signoff/chargecount.toml model --corner tt
 	cp $(MODEL_RUN)/curve.csv doc/curve.csv
 	cp $(MODEL_RUN)/params.txt doc/model_params_tt.txt
@@ -50,12 +51,16 @@ unit: rtl
 # Core layout: Magic builds the GDS, KLayout draws its picture
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-core:
+$(LAYOUT): layout/core.tcl layout/draw.tcl
 	mkdir -p build/layout
-	rm -f build/layout/core.gds
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
-	test -s build/layout/core.gds
-	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -r layout/render.py
+	test -s $@
+
+core:
+	rm -f $(LAYOUT)
+	$(MAKE) $(LAYOUT)
+	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/core_layout.png -r layout/render.py
 
 # What CI runs
 test: unit core
