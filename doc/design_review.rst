@@ -111,7 +111,7 @@ The plan for the real-number model, its block benches, the logic benches, the co
      - The first circuit fault (the pulse timer's detector left at default size) shortened the pulse only to 145 to 231 ns, which moved the packet by 0.6 to 5% and was caught by model_agreement at one corner at most.
      - moderate
      - The fault is now the pulse timer's last series unit taking its source from VDD, a copied line. The pulse ends long before the CTIA has taken the packet at every corner.
-     - the fault check on model_agreement
+     - the fault check on model_agreement (run C: 22.5 to 24.8% at the three corners)
    * - M4
      - A frame's count moves by up to one count with the charge left on Cint at its two edges. With no packet growth at all the INL read 0.71 to 0.86 counts, so the figure measured quantisation more than nonlinearity.
      - minor

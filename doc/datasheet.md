@@ -54,7 +54,7 @@ Frames follow each other without a gap. On each SYNC edge the ending frame's cou
 
 ## Electrical characteristics
 
-Every figure below is from run C, `signoff run signoff/chargecount.toml` (see the README for its commit and date), except the core's residual, which is from run D, `signoff run signoff/core.toml`. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the comparator, monostable and bias as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with the wire loads read from the core's extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
+Every figure below is from run C, `signoff run signoff/chargecount.toml` on 2026-12-21 from 11:01 to 12:14 UTC on commit a314a5a, except the core's residual, which is from run D, `signoff run signoff/core.toml`. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the comparator, monostable and bias as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with the wire loads read from the core's extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -73,8 +73,8 @@ Every figure below is from run C, `signoff run signoff/chargecount.toml` (see th
 | Supply charge of comparator and monostable per event | at most 0.15 pC at tt | 0.072 pC | 0.056 pC | 0.243 pC | schematic, wire loads |
 | Core's residual alone at 0.5 / 4 nA (run D) | at most 120 pA | 2.70 / 10.58 pA | 2.72 / 9.34 pA | 2.66 / 7.25 pA | extracted core |
 | Mean event period at 2 nA (1 nA dark), transistors | | 8.0158 us | 8.7783 us | 7.2499 us | extracted core |
-| Mean event period at 2 nA, model | within 2% of the transistors | 7.9473 us (0.855%) | 8.7034 us (0.853%) | 7.1916 us (0.804%) | model |
-| Integral nonlinearity, 3 ms frames, Poisson packets | at most 1 count (stretch) | 1.075 | 1.269 | 1.267 | model |
+| Mean event period at 2 nA, model | within 2% of the transistors | 8.0019 us (0.174%) | 8.7656 us (0.145%) | 7.2640 us (0.194%) | model |
+| Integral nonlinearity, 3 ms frames, Poisson packets | at most 1 count (stretch) | 1.496 | 1.502 | 1.094 | model |
 
 The packet is the channel's own, about 14.5 to 17.6 fC by corner. It is set by Creset, VTH - VREF and the switches' injection, and its error against 15 fC is left to trim. What the rows hold is its constancy with input current and the counts against it.
 
@@ -82,7 +82,7 @@ The packet is the channel's own, about 14.5 to 17.6 fC by corner. It is set by C
 
 ![Counts per 3 ms frame against input current](datasheet/counts.png)
 
-The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current (`make curve`, model parameters of run C's model bench at tt, doc/curve.csv). The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (6.6 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
+The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current. It comes from `make curve` on 2026-12-21 at 11:32 UTC (doc/curve.csv, with the parameters in doc/model_params_tt.txt, the same as run C's model bench writes at tt), and its random terms are on. The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (6.6 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
 
 ![Charge per event against input current](datasheet/charge.png)
 
@@ -100,7 +100,7 @@ ngspice's devices make no noise in a transient, so every noise figure here is an
 |---|---|---|---|---|
 | Frozen dark-memory noise at 1 nA dark | 6.65 pA rms | 7.06 pA rms | 6.41 pA rms | noise on G at the end of the write, with the detector's shot noise, times the copier's gm (darkres_noise bench) |
 | Frozen dark-memory noise at 4 nA dark | 24.8 pA rms | 25.6 pA rms | 24.0 pA rms | the same, darkres bench |
-| Charge noise of one packet | 30.5 aC rms | 31.7 aC rms | 29.8 aC rms | IN's noise from 1 kHz to 1 GHz on Creset, with Creset's kT/C |
+| Charge noise of one packet | 30.5 aC rms | 31.7 aC rms | 29.9 aC rms | IN's noise from 1 kHz to 1 GHz on Creset, with Creset's kT/C |
 | Comparator threshold noise | 276 uV rms | 243 uV rms | 376 uV rms | first stage referred to its input, up to 1/(2 pi) of the rise delay's inverse |
 
 Noise below 1 kHz is left out of the packet's estimate. It drifts slowly and is common to the packets of a frame, so it acts as a small gain error of the frame rather than as an error of each packet, and the model does not represent it.
@@ -112,7 +112,7 @@ The frozen noise is a fixed offset for one calibration and changes from one cali
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | dark_calibration_stretch | at most 40 pA | 93.2 pA at 4 nA, ss_cold | 3 sigma of the frozen noise alone is about 75 pA at 4 nA |
-| inl (stretch) | at most 1 count | 1.075 counts at tt | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
+| inl (stretch) | at most 1 count | 1.094 counts at ff_hot | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
 
 Both are stretch rows, which gate nothing. signoff/pending lists them with the project's other open items.
 
