@@ -108,7 +108,7 @@ CPU seconds from ngspice's rusage at the end of each deck, one thread each, in r
 | model (six decks; the transistor record is 300 to 329 of it) | 525 | 496 | 559 | 3 |
 | ctia_loop; write_loop | 4; 3 | 4; 2 to 3 | 4; 3 to 4 | 9 |
 
-The logic benches take seconds, and the flow took 206 s of wall time on eight cores (142 CPU seconds reported by its steps). The planted faults rerun event_path and the model bench at three corners after the benches, and the frames record sets the wall time before them: it takes 39 to 47 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md).
+The logic benches take seconds, and the flow took 206 s of wall time on eight cores (142 CPU seconds reported by its steps). The planted faults rerun event_path and the model bench at three corners after the benches, and the frames record sets the wall time before them: it takes 39 to 47 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone of commit ab5d72b with an empty HOME took 67 minutes of wall time on 8 cores (12:17 to 13:24 UTC on 2026-12-21), with 218 CPU minutes in ngspice, 33 of them in the planted faults. It printed the same figures as run C and ended in SIGNOFF PASS for the channel (lock N/A, since CI has no lock to compare with) and for the core, with 161 tcltest cases passed and none failed. The plan's 30 minutes are missed: the frames record alone takes 42 minutes of wall time there, and the model fault's three corners follow it.
 
 ## Use
 
