@@ -29,27 +29,18 @@ module logic_reset_tb;
     logic [9:0] count;
     logic       event_out;
 
-    chargecount_ctrl ctrl (
+    chargecount_channel dut (
         .clk(clk),
         .rst_n(rst_n),
         .sync(sync),
-        .event_in(event_out),
-        .az(az),
-        .sample(sample),
-        .slow(slow),
-        .clr(clr),
-        .dump_en(dump_en),
         .ready(ready),
-        .count(count)
-    );
-
-    chargecount_model model (
+        .count(count),
+        .event_out(event_out),
         .az(az),
         .sample(sample),
         .slow(slow),
         .clr(clr),
-        .dump_en(dump_en),
-        .event_out(event_out)
+        .dump_en(dump_en)
     );
 
     initial rst_n = 1'b0;
@@ -143,12 +134,12 @@ module logic_reset_tb;
         // Power up in reset with the dark current on
         $display("logic_reset_tb: power-up");
         #10;
-        model.set_currents(0.0, DARK);
+        dut.model.set_currents(0.0, DARK);
         repeat (5) @(posedge clk);
         #30;
         check_held("outputs held at power-up");
         release_and_acquire();
-        model.set_currents(NOMINAL, DARK);
+        dut.model.set_currents(NOMINAL, DARK);
         count_frame();
         counted = count;
         check(counted > 0, "counting after power-up", $sformatf("count %0d", counted));

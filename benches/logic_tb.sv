@@ -46,27 +46,18 @@ module logic_tb;
     logic [9:0] count;
     logic       event_out;
 
-    chargecount_ctrl ctrl (
+    chargecount_channel dut (
         .clk(clk),
         .rst_n(rst_n),
         .sync(sync),
-        .event_in(event_out),
-        .az(az),
-        .sample(sample),
-        .slow(slow),
-        .clr(clr),
-        .dump_en(dump_en),
         .ready(ready),
-        .count(count)
-    );
-
-    chargecount_model model (
+        .count(count),
+        .event_out(event_out),
         .az(az),
         .sample(sample),
         .slow(slow),
         .clr(clr),
-        .dump_en(dump_en),
-        .event_out(event_out)
+        .dump_en(dump_en)
     );
 
     always #(PERIOD / 2) clk = ~clk;
@@ -205,8 +196,8 @@ module logic_tb;
             open_events++;
         event_seen = (event_out === 1'b1);
         sync_seen = (sync === 1'b1);
-        dumps_last_edge = model.dump_count();
-        charge_last_edge = model.dumped_charge();
+        dumps_last_edge = dut.model.dump_count();
+        charge_last_edge = dut.model.dumped_charge();
 
         // Check that count moves once, right after a SYNC rise
         if (ready_seen && ready === 1'b1 && count !== count_seen) begin
@@ -246,8 +237,8 @@ module logic_tb;
     int frame_cycles[$];
 
     always @(negedge clk) begin
-        if (ctrl.event_edge === 1'b1) event_cycles.push_back(edge_index);
-        if (ctrl.frame_edge === 1'b1) frame_cycles.push_back(edge_index);
+        if (dut.ctrl.event_edge === 1'b1) event_cycles.push_back(edge_index);
+        if (dut.ctrl.frame_edge === 1'b1) frame_cycles.push_back(edge_index);
     end
 
     // Record output transitions against reset release
@@ -275,7 +266,7 @@ module logic_tb;
 
     // Set the signal current over the dark current
     task automatic apply(input real signal);
-        model.set_currents(signal, DARK);
+        dut.model.set_currents(signal, DARK);
     endtask
 
     // Raise SYNC for WIDTH clocks, LENGTH ns after its last rise or at the
@@ -359,10 +350,10 @@ module logic_tb;
     // Fire one event from rest: a packet that lifts OUT a little over VTH
     task automatic fire;
         real charge;
-        charge = (v_th + 0.3 * packet(0.0) / c_int - model.out_voltage()) * c_int;
+        charge = (v_th + 0.3 * packet(0.0) / c_int - dut.model.out_voltage()) * c_int;
         if (charge < 0.0)
             charge = 0.0;
-        model.deposit(charge);
+        dut.model.deposit(charge);
     endtask
 
     // Fire events 2 us apart
@@ -443,8 +434,8 @@ module logic_tb;
         apply(PROBE);
         wait (edge_index == first + CLEAR_START - 2);
         #30;
-        check(model.out_voltage() > v_th, "OUT passes VTH in the hold",
-              $sformatf("OUT %0.3f V", model.out_voltage()));
+        check(dut.model.out_voltage() > v_th, "OUT passes VTH in the hold",
+              $sformatf("OUT %0.3f V", dut.model.out_voltage()));
         wait (edge_index == first + CLEAR_START + 2);
         #30;
         apply(0.0);
@@ -465,8 +456,8 @@ module logic_tb;
                   $sformatf("edges at%s, expected%s", phase_text[i], expected_text[i]));
         check(events_before_ready == 0, "no EVENT before acquisition",
               $sformatf("%0d EVENT pulses", events_before_ready));
-        check(magnitude(model.out_voltage() - v_ref) < 1e-3, "OUT at VREF when acquisition starts",
-              $sformatf("OUT %0.4f V", model.out_voltage()));
+        check(magnitude(dut.model.out_voltage() - v_ref) < 1e-3, "OUT at VREF when acquisition starts",
+              $sformatf("OUT %0.4f V", dut.model.out_voltage()));
         check(count == 0, "count clear at acquisition start", $sformatf("count %0d", count));
 
         // Count frames at the nominal current
@@ -537,8 +528,8 @@ module logic_tb;
         #(FRAME / 2);
         highest = 0.0;
         repeat (200) begin
-            if (model.out_voltage() > highest)
-                highest = model.out_voltage();
+            if (dut.model.out_voltage() > highest)
+                highest = dut.model.out_voltage();
             #10;
         end
         check(magnitude(highest - v_out_max) < 1e-3, "OUT clamps in the overload",
@@ -568,8 +559,8 @@ module logic_tb;
         // Compare the model's dumps with the EVENT pulses
         apply(0.0);
         #5000;
-        check(model.dump_count() == event_pulses, "one dump per EVENT pulse",
-              $sformatf("%0d dumps, %0d EVENT pulses", model.dump_count(), event_pulses));
+        check(dut.model.dump_count() == event_pulses, "one dump per EVENT pulse",
+              $sformatf("%0d dumps, %0d EVENT pulses", dut.model.dump_count(), event_pulses));
 
         $display("failures %0d", failures);
         $display("checks %0d", checks);

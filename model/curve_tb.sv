@@ -39,27 +39,18 @@ module curve_tb;
     real closed_start;
     real closed_end;
 
-    chargecount_ctrl controller (
+    chargecount_channel dut (
         .clk(clk),
         .rst_n(rst_n),
         .sync(sync),
-        .event_in(event_line),
-        .az(az),
-        .sample(sample),
-        .slow(slow),
-        .clr(clr),
-        .dump_en(dump_en),
         .ready(ready),
-        .count(count)
-    );
-
-    chargecount_model channel (
+        .count(count),
+        .event_out(event_line),
         .az(az),
         .sample(sample),
         .slow(slow),
         .clr(clr),
-        .dump_en(dump_en),
-        .event_out(event_line)
+        .dump_en(dump_en)
     );
 
     always #50 clk = ~clk;
@@ -90,7 +81,7 @@ module curve_tb;
             if ($realtime + gap >= start + frame * 1.0e9) break;
             #(gap);
             charge = (ELECTRONS_MIN + (ELECTRONS_MAX - ELECTRONS_MIN) * uniform()) * ELECTRON;
-            channel.deposit(charge);
+            dut.model.deposit(charge);
             deposited += charge;
             packets++;
         end
@@ -98,7 +89,7 @@ module curve_tb;
     endtask
 
     function automatic real held_charge();
-        return channel.c_int * channel.copier_share() * (channel.out_voltage() - channel.v_ref);
+        return dut.model.c_int * dut.model.copier_share() * (dut.model.out_voltage() - dut.model.v_ref);
     endfunction
 
     task automatic pulse_sync();
@@ -124,8 +115,8 @@ module curve_tb;
             $fatal(1, "curve_tb: the sweep needs frames >= 1, 0 < current_min <= current_max, frame >= 10 us");
 
         // Calibrate at the dark current
-        channel.set_currents(0.0, dark);
-        $display("packet %.9e", channel.q_packet + channel.q_per_dark * dark);
+        dut.model.set_currents(0.0, dark);
+        $display("packet %.9e", dut.model.q_packet + dut.model.q_per_dark * dark);
         #12us rst_n = 1'b1;
         for (int k = 0; ready !== 1'b1; k++) begin
             if (k == 3000) $fatal(1, "curve_tb: ready never rose");

@@ -20,27 +20,18 @@ module period_tb;
     real signal_on = 170e-6;
     real stop = 300e-6;
 
-    chargecount_ctrl controller (
+    chargecount_channel dut (
         .clk(clk),
         .rst_n(rst_n),
         .sync(sync),
-        .event_in(event_line),
-        .az(az),
-        .sample(sample),
-        .slow(slow),
-        .clr(clr),
-        .dump_en(dump_en),
         .ready(ready),
-        .count(count)
-    );
-
-    chargecount_model channel (
+        .count(count),
+        .event_out(event_line),
         .az(az),
         .sample(sample),
         .slow(slow),
         .clr(clr),
-        .dump_en(dump_en),
-        .event_out(event_line)
+        .dump_en(dump_en)
     );
 
     always #50 clk = ~clk;
@@ -58,10 +49,10 @@ module period_tb;
             $fatal(1, "period_tb: +stop must come after +signal_on");
 
         // Run dark, then add the signal
-        channel.set_currents(0.0, dark);
+        dut.model.set_currents(0.0, dark);
         #12us rst_n = 1'b1;
         if (signal_on * 1.0e9 > $realtime) #(signal_on * 1.0e9 - $realtime);
-        channel.set_currents(signal, dark);
+        dut.model.set_currents(signal, dark);
         #(stop * 1.0e9 - $realtime);
         $display("done");
         $finish;

@@ -138,6 +138,7 @@ proc curve::main {params run csv} {
     set image [modelsim::compile [file rootname $csv].vvp [list \
         [file join $root rtl chargecount_ctrl.sv] \
         [file join $root model chargecount_model.sv] \
+        [file join $root model chargecount_channel.sv] \
         [file join $root model curve_tb.sv]]]
 
     # Run calibration and frames

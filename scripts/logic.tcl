@@ -93,6 +93,7 @@ proc logic::main {} {
     dict for {bench names} $benches {
         set sources [list [file join $root rtl chargecount_ctrl.sv] \
                          [file join $root model chargecount_model.sv] \
+                         [file join $root model chargecount_channel.sv] \
                          [file join $root benches $bench.sv]]
         set output [simulate $folder $bench $sources $parameters]
         puts [regsub -all -line {^} $output "    "]

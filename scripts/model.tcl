@@ -39,16 +39,8 @@ proc model::packet_fit {charges} {
     }
     set currents [dict keys $charges]
     set values [dict values $charges]
-    foreach value [concat $currents $values] {
-        if {![string is double -strict $value]} {
-            error "model: '$value' is no number"
-        }
-    }
-    set slope [measure::slope $currents $values]
-    set count [llength $currents]
-    set mean_current [expr {[tcl::mathop::+ {*}$currents] / double($count)}]
-    set mean_charge [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    return [dict create q_packet [expr {$mean_charge - $slope * $mean_current}] q_per_signal $slope]
+    lassign [modelsim::fit $currents $values] offset slope
+    return [dict create q_packet $offset q_per_signal $slope]
 }
 
 # Rising edges through LEVEL between T0 and T1
@@ -433,6 +425,7 @@ proc report {folder} {
     set root [file dirname $::here]
     set image [modelsim::compile [file join $folder model_period.vvp] [list \
         [file join $root rtl chargecount_ctrl.sv] [file join $root model chargecount_model.sv] \
+        [file join $root model chargecount_channel.sv] \
         [file join $root model period_tb.sv]]]
     set output [modelsim::run $image [list +params=$params +dark=$model::dark \
         +signal=$model::signal +signal_on=$start +stop=$stop +noise=0]]

@@ -1,6 +1,7 @@
 # Model simulation helpers
 
 package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval modelsim {}
 
@@ -100,24 +101,9 @@ proc modelsim::check_points {xs ys minimum} {
 # Least-squares straight line of YS against XS, as {offset slope}.
 proc modelsim::fit {xs ys} {
     check_points $xs $ys 2
-    set count [llength $xs]
-    set mean_x 0.0
-    set mean_y 0.0
-    foreach x $xs y $ys {
-        set mean_x [expr {$mean_x + $x / double($count)}]
-        set mean_y [expr {$mean_y + $y / double($count)}]
-    }
-    set sum_xy 0.0
-    set sum_xx 0.0
-    foreach x $xs y $ys {
-        set sum_xy [expr {$sum_xy + ($x - $mean_x) * ($y - $mean_y)}]
-        set sum_xx [expr {$sum_xx + ($x - $mean_x) ** 2}]
-    }
-    if {$sum_xx == 0.0} {
-        error "modelsim: all x values are equal"
-    }
-    set slope [expr {$sum_xy / $sum_xx}]
-    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+    set slope [measure::slope $xs $ys]
+    set offset [expr {([tcl::mathop::+ {*}$ys] - $slope * [tcl::mathop::+ {*}$xs]) / double([llength $xs])}]
+    return [list $offset $slope]
 }
 
 # Integral nonlinearity: the largest distance of YS from their

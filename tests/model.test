@@ -61,6 +61,7 @@ proc params_file {name changes {extra {}}} {
 set image [modelsim::compile [file join $scratch period.vvp] [list \
     [file join $root rtl chargecount_ctrl.sv] \
     [file join $root model chargecount_model.sv] \
+    [file join $root model chargecount_channel.sv] \
     [file join $root model period_tb.sv]]]
 
 # Run the period bench and return its event times after the signal starts

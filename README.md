@@ -29,7 +29,7 @@ igu-chargecount is one readout channel for a direct-conversion CdTe X-ray pixel 
 | Core | circuits/core.spice, layout/core.tcl | CTIA, reset network and dark memory: the drawn and extracted cell |
 | Channel | circuits/channel.spice | the analog top, with input inverters for the logic's controls |
 | Frame controller | rtl/chargecount_ctrl.sv | calibration sequence, synchronisers and the saturating 10-bit counter |
-| Model | model/chargecount_model.sv | real-number model of the analog channel for Icarus, with its period and curve testbenches |
+| Model | model/chargecount_model.sv, model/chargecount_channel.sv | real-number model of the analog channel for Icarus, and the model with the controller around it, with its period and curve testbenches |
 | Logic benches | benches/logic_tb.sv, benches/logic_reset_tb.sv | self-checking bench and reset test of the controller around the model |
 | Logic flow | flow/, scripts/flow.tcl | the controller in the kit's stock OpenROAD flow |
 

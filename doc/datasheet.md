@@ -124,7 +124,7 @@ The core is one Magic cell of 128.15 x 80.53 um (10320 um2, run D). Cint and Cre
 
 ## Model
 
-model/chargecount_model.sv is a real-number model of the analog channel for Icarus Verilog (iverilog -g2012), to be run with the unchanged controller rtl/chargecount_ctrl.sv around it. It reads its parameters from a file named by +params=FILE, which the model bench writes at each corner (doc/model_params_tt.txt is the one of `make curve`). +seed=N seeds its random terms and +noise=0 turns them off.
+model/chargecount_model.sv is a real-number model of the analog channel for Icarus Verilog (iverilog -g2012). model/chargecount_channel.sv puts the unchanged controller rtl/chargecount_ctrl.sv around it and has the IP's logic pins, so a testbench instantiates that module and reaches the model's tasks below through its instance model. It reads its parameters from a file named by +params=FILE, which the model bench writes at each corner (doc/model_params_tt.txt is the one of `make curve`). +seed=N seeds its random terms and +noise=0 turns them off.
 
 | Task or function | Use |
 |---|---|
