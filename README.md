@@ -47,7 +47,7 @@ The extraction puts 0 fF between OUT and N and 0.031 fF between OUT and G (doc/n
 
 The datasheet (doc/datasheet.md) gives the channel's pins, operating conditions, calibration sequence and electrical table as a user guide, with its curves and the noise estimate. The figures below and there come from these runs:
 
-- Run C is `signoff run signoff/chargecount.toml` on 2026-12-21 (11:01 to 12:14 UTC), on commit a314a5a; the commits after it change the Makefile, .ci/run, signoff/pending and the documents, and none of the circuits, benches, scripts or configurations. It ended in SIGNOFF PASS: the lock, all 24 specification items and the three planted faults passed (the pulse fault failed model_agreement by 22.5 to 24.8% at the three corners, as it should).
+- Run C is `signoff run signoff/chargecount.toml` on 2026-12-21 (11:01 to 12:14 UTC), on commit a314a5a. The commits after it change the Makefile, .ci/run, signoff/pending and the documents, gather the model and its controller into one module for the model's and logic's testbenches, and let the model bench's line fits share one procedure; CI on commit 9d4e7cb printed the same figures. Run C ended in SIGNOFF PASS: the lock, all 24 specification items and the three planted faults passed (the pulse fault failed model_agreement by 22.5 to 24.8% at the three corners, as it should).
 - Run D is `signoff run signoff/core.toml` right after it on the same commit. It ended in SIGNOFF PASS (12:14 to 12:15 UTC, 29 s): DRC clean, LVS matched, capacitance-only extraction, core_residual at the three corners and the planted fault (Creset's bottom plate on IN, caught by LVS).
 
 Every bench that includes the core (frames, lossless, startup, darkres, the model's packet, core_write and record benches) simulates the core from its extracted layout inside the transistor channel; the other blocks are schematics, which is why signoff's own record marks these figures as schematic ones. The loop benches (ctia_loop, write_loop), event_path and the model's noise bench use the CTIA and reset network schematics with the wire loads read from the core's extraction, because their AC loop break sits on a node inside the core. ss_cold is ss, 1.08 V, 0 C with worst-case passives; ff_hot is ff, 1.32 V, 70 C with best-case passives. The mismatch column gives the range over the configuration's fixed-seed samples at tt: 4 for the dark residual (locked), 4 for the event path.
@@ -108,7 +108,7 @@ CPU seconds from ngspice's rusage at the end of each deck, one thread each, in r
 | model (six decks; the transistor record is 300 to 329 of it) | 525 | 496 | 559 | 3 |
 | ctia_loop; write_loop | 4; 3 | 4; 2 to 3 | 4; 3 to 4 | 9 |
 
-The logic benches take seconds, and the flow took 206 s of wall time on eight cores (142 CPU seconds reported by its steps). The planted faults rerun event_path and the model bench at three corners after the benches, and the frames record sets the wall time before them: it takes 39 to 47 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone of commit ab5d72b with an empty HOME took 67 minutes of wall time on 8 cores (12:17 to 13:24 UTC on 2026-12-21), with 218 CPU minutes in ngspice, 33 of them in the planted faults. It printed the same figures as run C and ended in SIGNOFF PASS for the channel (lock N/A, since CI has no lock to compare with) and for the core, with 161 tcltest cases passed and none failed. The plan's 30 minutes are missed: the frames record alone takes 42 minutes of wall time there, and the model fault's three corners follow it.
+The logic benches take seconds, and the flow took 206 s of wall time on eight cores (142 CPU seconds reported by its steps). The planted faults rerun event_path and the model bench at three corners after the benches, and the frames record sets the wall time before them: it takes 39 to 47 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone of commit ab5d72b with an empty HOME took 67 minutes of wall time on 8 cores (12:17 to 13:24 UTC on 2026-12-21), with 218 CPU minutes in ngspice, 33 of them in the planted faults. It printed the same figures as run C and ended in SIGNOFF PASS for the channel (lock N/A, since CI has no lock to compare with) and for the core, with 161 tcltest cases passed and none failed. CI on commit 9d4e7cb, after the review of the change, took 70 minutes (13:29 to 14:39 UTC) and printed the same figures with the same verdicts. The plan's 30 minutes are missed: the frames record alone takes 42 minutes of wall time there, and the model fault's three corners follow it.
 
 ## Use
 
