@@ -50,7 +50,7 @@ XPD phid vdd vdd 0 inverter
 * bias and the core, OUT loaded by the comparator's input gate (estimated)
 XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc vbpe vbne bias
 XCORE vdd 0 vsw in out vref vth azi azb clri clrb samplei sampleb slowi slowb
-+ phid phia vbp vbpc vbn vbnc vbc core
++ phid phia vbp vbpc vbnc vbc core
 COUT out 0 2f
 
 .control

@@ -29,7 +29,7 @@ VPA phia_source 0 0
 RPA phia_source phia 1k
 
 * channel around the CTIA
-XDUT vdd 0 in out vref az azb clr clrb n ng vbp vbpc vbn vbnc ctia
+XDUT vdd 0 in out vref az azb clr clrb n ng vbp vbpc vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
 XCMP vdd 0 out vth compout vbne vbpe comparator
 * detector

@@ -40,7 +40,7 @@ VPHIA phia 0 {vdd}
 * place the bias, the core and the comparator that loads OUT
 XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc vbpe vbne bias
 XCORE vdd 0 vsw in out vref vth az azb clr clrb sample sampleb slowsw slowswb
-+ phid phia vbp vbpc vbn vbnc vbc core
++ phid phia vbp vbpc vbnc vbc core
 XCOMP vdd 0 out vth comp vbne vbpe comparator
 
 * Give the integrator a DC operating point through noiseless paths, since

@@ -33,7 +33,7 @@ VENS en_source 0 PWL(0 0 5u 0 5.002u {vdd})
 REN en_source dump_en 1k
 
 * channel
-XCTIA vdd 0 in out vref az azb clr clrb n n vbp vbpc vbn vbnc ctia
+XCTIA vdd 0 in out vref az azb clr clrb n n vbp vbpc vbnc ctia
 XRESET 0 in vref vth phi_d phi_a resetnet
 XCOMP vcomp 0 out vth comp vbne vbpe comparator
 XONE vone 0 comp dump_en phi_d phi_a event vbne vbpe monostable

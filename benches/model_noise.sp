@@ -29,7 +29,7 @@ VPA phia_source 0 0
 RPA phia_source phia 1k
 
 * CTIA in acquisition with the detector and the drawn core's wire loads
-XDUT vdd 0 in out vref az azb clr clrb n n vbp vbpc vbn vbnc ctia
+XDUT vdd 0 in out vref az azb clr clrb n n vbp vbpc vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
 XCMP vdd 0 out vth compout vbne vbpe comparator
 CDET in 0 200f

@@ -35,7 +35,7 @@ VPHIA phia 0 {vdd}
 
 * blocks of the core, OUT split at the write switch
 XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc vbpe vbne bias
-XCTIA vdd 0 in outa vref az azb clr clrb n n vbp vbpc vbn vbnc ctia
+XCTIA vdd 0 in outa vref az azb clr clrb n n vbp vbpc vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
 XDARK vdd 0 vsw in outb vref sample sampleb slowsw slowswb vbc darkmem
 XCOMP vdd 0 outa vth comp vbne vbpe comparator

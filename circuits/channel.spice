@@ -5,7 +5,7 @@
 XBIAS VDD VSS IBIAS VBP VBPC VBN VBNC VBC VBPE VBNE bias
 
 XCORE VDD VSS VSW IN OUT VREF VTH AZI AZB CLRI CLRB SAMPLEI SAMPLEB SLOWI SLOWB
-+ PHI_D PHI_A VBP VBPC VBN VBNC VBC core
++ PHI_D PHI_A VBP VBPC VBNC VBC core
 
 XCOMP VDD VSS OUT VTH COMP VBNE VBPE comparator
 

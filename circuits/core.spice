@@ -6,10 +6,10 @@
 
 .subckt core VDD VSS VSW IN OUT VREF VTH AZ AZ_B CLR CLR_B SAMPLE SAMPLE_B SLOW SLOW_B
 + PHI_D PHI_A
-+ VBP VBPC VBN VBNC VBC
++ VBP VBPC VBNC VBC
 
 * CTIA with N joined to the OTA gate
-XCTIA VDD VSS IN OUT VREF AZ AZ_B CLR CLR_B N N VBP VBPC VBN VBNC ctia
+XCTIA VDD VSS IN OUT VREF AZ AZ_B CLR CLR_B N N VBP VBPC VBNC ctia
 
 * charge-balancing reset
 XRESET VSS IN VREF VTH PHI_D PHI_A resetnet

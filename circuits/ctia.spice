@@ -1,6 +1,6 @@
 * Charge integrator
 
-.subckt ctia VDD VSS IN OUT VREF AZ AZ_B CLR CLR_B N NG VBP VBPC VBN VBNC
+.subckt ctia VDD VSS IN OUT VREF AZ AZ_B CLR CLR_B N NG VBP VBPC VBNC
 
 * N and NG are one net in the core, apart here only to break the loop
 
@@ -8,30 +8,40 @@
 * tail: 24 PMOS units as 1 um fingers, 600 nA (a single 24 um device carries a third of that)
 XMT TAIL VBP VDD VDD sg13_lv_pmos w=24u l=2u ng=24
 * Thick oxide, so the gate on N does not tunnel (a thin-oxide pair leaks
-* 0.7 pA into C_AZ). Wide for weak inversion: gm 7 uS at 70 C.
-XMI1 FOLDL VREF TAIL TAIL sg13_hv_pmos w=20u l=0.45u
-XMI2 FOLDR NG TAIL TAIL sg13_hv_pmos w=20u l=0.45u
+* 0.7 pA into C_AZ). Wide for weak inversion.
+* Each side is split into two 10 um halves of 150 nA. The A halves feed the
+* fold nodes and the B halves feed diodes whose mirrors sink twice their
+* current from the other side's fold node, so Gm is three halves' gm
+* (10 uS at tt against 6.5 uS for the plain fold) and IN sags less while
+* the input ramps.
+XMI1A FOLDL VREF TAIL TAIL sg13_hv_pmos w=10u l=0.45u
+XMI1B DIODEL VREF TAIL TAIL sg13_hv_pmos w=10u l=0.45u
+XMI2A FOLDR NG TAIL TAIL sg13_hv_pmos w=10u l=0.45u
+XMI2B DIODER NG TAIL TAIL sg13_hv_pmos w=10u l=0.45u
 
-* fold sinks
-* Four NMOS units each, built as eight fingers of two units in series: the
-* thin-oxide NMOS has an Early voltage near 1 V and the stack doubles its length.
-XMS1 FOLDL VBN SINKL VSS sg13_lv_nmos w=8u l=2u ng=8
-XMS2 SINKL VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=8
-XMS3 FOLDR VBN SINKR VSS sg13_lv_nmos w=8u l=2u ng=8
-XMS4 SINKR VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=8
+* recycling mirrors, 1 to 2
+* Small thin-oxide gates put the mirror pole near 15 MHz, well above the
+* 4.5 MHz loop crossover. The diodes sit near 0.25 V, close to the fold
+* nodes, so the ratio holds without a stack.
+XMD1 DIODEL DIODEL VSS VSS sg13_lv_nmos w=1u l=1u
+XMK1 FOLDR DIODEL VSS VSS sg13_lv_nmos w=2u l=1u
+XMD2 DIODER DIODER VSS VSS sg13_lv_nmos w=1u l=1u
+XMK2 FOLDL DIODER VSS VSS sg13_lv_nmos w=2u l=1u
 
 * NMOS cascodes
-* thick oxide and long: Early voltage about 10 V, sets the DC gain; 60 nA each
-XMC1 MIRROR VBNC FOLDL VSS sg13_hv_nmos w=2u l=4u
-XMC2 OUT VBNC FOLDR VSS sg13_hv_nmos w=2u l=4u
+* thick oxide and long: Early voltage about 10 V, sets the DC gain; each
+* carries the recycled 150 nA, five times the width of the 60 nA bias
+* replica's current density, so the fold nodes stay near 0.14 V
+XMC1 MIRROR VBNC FOLDL VSS sg13_hv_nmos w=5u l=4u
+XMC2 OUT VBNC FOLDR VSS sg13_hv_nmos w=5u l=4u
 
 * PMOS cascode mirror
-* cascodes: small drains for a light OUT
-XMC3 MIRROR VBPC TOPL VDD sg13_lv_pmos w=2u l=0.5u
-XMC4 OUT VBPC TOPR VDD sg13_lv_pmos w=2u l=0.5u
-* mirror: small gates keep its pole near 10 MHz; C_AZ stores its offset
-XMM1 TOPL MIRROR VDD VDD sg13_lv_pmos w=1u l=1u
-XMM2 TOPR MIRROR VDD VDD sg13_lv_pmos w=1u l=1u
+* cascodes at the old current density, for the 0.12 V across the mirror
+XMC3 MIRROR VBPC TOPL VDD sg13_lv_pmos w=5u l=0.5u
+XMC4 OUT VBPC TOPR VDD sg13_lv_pmos w=5u l=0.5u
+* mirror: short small gates keep its pole above 10 MHz; C_AZ stores its offset
+XMM1 TOPL MIRROR VDD VDD sg13_lv_pmos w=1.25u l=0.5u
+XMM2 TOPR MIRROR VDD VDD sg13_lv_pmos w=1.25u l=0.5u
 
 * integration capacitor
 * 100 fF: two units matching Creset
