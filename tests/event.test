@@ -241,6 +241,58 @@ test event-12 {the post-script exits non-zero on an empty run folder} -body {
     list $code [string match {*no record file*} $message]
 } -result {1 1}
 
+# Load the post-script's procedures once, for the single-charge tests
+set arrival [interp create]
+$arrival eval [list set argv0 none]
+$arrival eval [list source [file join $root scripts post_event.tcl]]
+
+# Dumps every 7.5 us at 2 nA (15 fC each), then a 1.35 fC charge that adds
+# 0.2 fC to its dump's packet and a 15 fC charge that takes 0.5 fC from its
+# own and sets off one more dump 0.8 us later
+proc arrival_case {{pulses default}} {
+    set dumps {100e-6 107.5e-6 115e-6 122.5e-6 130e-6}
+    set second [expr {130e-6 + (15.2e-15 - 1.35e-15) / 2e-9}]
+    set third [expr {$second + (30e-15 - 0.5e-15 - 15e-15) / 2e-9}]
+    lappend dumps $second [expr {$second + 0.8e-6}] $third [expr {$third + 7.5e-6}]
+    set falls [lmap t $dumps {expr {$t + 375e-9}}]
+    if {$pulses eq "default"} {
+        set pulses [list [list 130.3e-6 130.335e-6 1.35e-15] [list [expr {$second + 100e-9}] [expr {$second + 135e-9}] 15e-15]]
+    }
+    $::arrival eval [list event::arrival_changes $dumps $falls $pulses 2e-9 99e-6 123e-6]
+}
+
+test event-13 {single charges: the packet's change and the arrival time} -body {
+    set changes [arrival_case]
+    lassign $changes small large
+    list [near [dict get $small change] 0.2e-15 1e-19] [near [dict get $large change] -0.5e-15 1e-19] \
+        [near [dict get $small before] 40e-9 1e-12] [near [dict get $large before] 240e-9 1e-12] \
+        [near [dict get $small packet] 15e-15 1e-20]
+} -result {1 1 1 1 1}
+
+test event-14 {a charge with no crossing after it fails} -body {
+    arrival_case [list [list 160.2e-6 160.235e-6 1.35e-15]]
+} -returnCodes error -match glob -result {*no crossing after*}
+
+test event-15 {no injected charge fails} -body {
+    arrival_case {}
+} -returnCodes error -match glob -result {*no single charge*}
+
+test event-16 {a charge before the arming time fails} -body {
+    arrival_case [list [list 115.2e-6 115.235e-6 1.35e-15]]
+} -returnCodes error -match glob -result {*outside a dump*}
+
+test event-17 {a current pulse's times and charge} -body {
+    set times {0 10e-9 10.001e-9 45e-9 45.001e-9 100e-9}
+    set current {0 0 38.57e-9 38.57e-9 0 0}
+    lassign [lindex [$::arrival eval [list event::pulses $times $current 1e-9]] 0] start end charge
+    list [near $start 10e-9 1e-12] [near $end 45e-9 1e-12] [near $charge 1.35e-15 0.001e-15]
+} -result {1 1 1}
+
+test event-18 {a current pulse cut off by the record fails} -body {
+    $::arrival eval [list event::pulses {0 10e-9 10.001e-9 45e-9} {0 0 38.57e-9 38.57e-9} 1e-9]
+} -returnCodes error -match glob -result {*end of the record*}
+interp delete $arrival
+
 # Remove the scratch run folders
 foreach folder [glob -nocomplain -directory [temporaryDirectory] -type d event*] {
     file delete -force $folder

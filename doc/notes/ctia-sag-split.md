@@ -1,0 +1,39 @@
+# Split of IN's sag, and the recycling input stage
+
+While the input ramps, IN sits below its auto-zeroed level by I·(1 + C_L/Cint)/Gm, and the packet grows with it. Run C's model_packet bench measured 190, 185 and 210 uV per nA at tt, ss_cold and ff_hot, about 1.5 times I/gm of one input device. The split below takes gm of the input device and the OTA's Gm from a DC operating-point deck of the schematic CTIA with the bias block (OUT held at 0.42 V by a source, Gm from a 10 uV step of the gate on N), and C_L from the remainder with Cint of the same run.
+
+| Term (plain folded cascode) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gm of one input device at 300 nA (uS) | 7.41 | 7.30 | 7.14 |
+| I/gm (uV per nA) | 135 | 137 | 140 |
+| OTA Gm (uS) | 6.46 | 6.52 | 5.87 |
+| I/Gm (uV per nA) | 155 | 153 | 170 |
+| measured sag, run C (uV per nA) | 190 | 185 | 210 |
+| 1 + C_L/Cint | 1.23 | 1.21 | 1.23 |
+| C_L (fF), with Cint 105.4, 115.3, 95.7 fF | 24 | 24 | 22 |
+
+The thick-oxide input device runs at n of about 1.57, so its own gm is already 20% below that of a thin-oxide device. The fold then loses 11 to 18%: each NMOS cascode carried only 60 nA, so its source conductance (1.1 to 1.4 uS) was not much larger than the conductance of the fold node. The remaining factor of 1.22 is OUT's load of about 23 fF. Of it, 17 fF is the wire that the loop benches read from the core's extraction, and the rest is the comparator's input and the drains on OUT.
+
+## Routes, costed at 1.2 V
+
+| Route | Current | Power | Gm or sag |
+|---|---|---|---|
+| Less load on OUT, 23 to 12 fF | none | none | sag falls 10% |
+| 200 nA more in the tail | 200 nA | 0.24 uW | gm up 1.33 times |
+| Recycling folded cascode, K = 2 | 180 nA in the cascodes | 0.22 uW | Gm up 1.5 to 1.6 times |
+
+Only the recycling stage reaches the 120 uV per nA aimed at, within the 1.45 uW power target. The input pair is split into halves of 150 nA. One half of each side feeds its fold node, and the other feeds a diode whose 1 to 2 mirror sinks current from the opposite fold node, so Gm is three halves' gm. Each cascode then carries (K − 1)·I_tail/4 = 150 nA, which also takes most of the fold's loss away. Drawing OUT's wire shorter is left to the channel's layout.
+
+## Mirror pole
+
+Half of the signal passes the recycling mirrors, so their pole forms a doublet with a zero at three times its frequency. A first cut with thick-oxide mirrors of w=2u l=2u and 4u l=2u put that pole near 2 MHz, under the 4.3 MHz crossover, and the CTIA's margin with Creset off IN fell to 52 to 56 degrees at tt. Thin-oxide mirrors of w=1u l=1u and 2u l=1u hold their diodes near 0.25 V, close to the fold nodes at 0.14 V, so the ratio holds, and their small gates put the pole near 15 MHz. The PMOS mirror at the top was shrunk to w=1.25u l=0.5u for the same reason.
+
+| Schematic, ctia_loop and the DC deck | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| OTA Gm (uS) | 9.86 | 9.98 | 9.26 |
+| Gm against the plain fold | 1.53 | 1.53 | 1.58 |
+| DC gain at OUT = 0.42 V (dB) | 78.7 | 78.7 | 77.3 |
+| Phase margin, Creset off IN (deg) | 65.7 | 64.9 | 67.4 |
+| Crossover (MHz) | 4.45 | 4.58 | 4.10 |
+
+The same split predicts a sag of about 124, 121 and 133 uV per nA at tt, ss_cold and ff_hot with today's OUT load.
