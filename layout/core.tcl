@@ -4,18 +4,20 @@
 # name   model          w (um, total)  l (um)  fingers drawn
 set sizes {
     MT   {sg13_lv_pmos  24    2     24}
-    MI1  {sg13_hv_pmos  20    0.45  4}
-    MI2  {sg13_hv_pmos  20    0.45  4}
-    MS1  {sg13_lv_nmos  8     2     8}
-    MS2  {sg13_lv_nmos  8     2     8}
-    MS3  {sg13_lv_nmos  8     2     8}
-    MS4  {sg13_lv_nmos  8     2     8}
-    MC1  {sg13_hv_nmos  2     4     1}
-    MC2  {sg13_hv_nmos  2     4     1}
-    MC3  {sg13_lv_pmos  2     0.5   1}
-    MC4  {sg13_lv_pmos  2     0.5   1}
-    MM1  {sg13_lv_pmos  1     1     1}
-    MM2  {sg13_lv_pmos  1     1     1}
+    MI1A {sg13_hv_pmos  10    0.45  2}
+    MI1B {sg13_hv_pmos  10    0.45  2}
+    MI2A {sg13_hv_pmos  10    0.45  2}
+    MI2B {sg13_hv_pmos  10    0.45  2}
+    MD1  {sg13_lv_nmos  1     1     1}
+    MK1  {sg13_lv_nmos  2     1     2}
+    MD2  {sg13_lv_nmos  1     1     1}
+    MK2  {sg13_lv_nmos  2     1     2}
+    MC1  {sg13_hv_nmos  5     4     2}
+    MC2  {sg13_hv_nmos  5     4     2}
+    MC3  {sg13_lv_pmos  5     0.5   2}
+    MC4  {sg13_lv_pmos  5     0.5   2}
+    MM1  {sg13_lv_pmos  1.25  0.5   1}
+    MM2  {sg13_lv_pmos  1.25  0.5   1}
     SN1  {sg13_lv_nmos  0.3   0.13  1}
     SN2  {sg13_lv_nmos  0.15  0.13  1}
     SN3  {sg13_lv_nmos  0.15  0.13  1}
@@ -60,10 +62,10 @@ load core
 # drains rise into channel 2, so OUT needs one trunk only.
 set tracks {0 5 1 11 2 13 3 4}
 set rows {
-    1 {MS2 MS1 MS3 MS4}
+    1 {MK2 MD2 MK1 MD1}
     2 {MBA MBD MTD MTA MC1 MC2 MC4 MC3 MM2 MM1 SC1 SC3 SC2 SI SN1 SN3
        LP2 LP1 LN2 LN1 MLI MLR MTN1 MTN2 MTP1 MTP2}
-    3 {MT MI1 MI2 SN2 MK MC MS MD}
+    3 {MT MI1A MI2B MI2A MI1B SN2 MK MC MS MD}
 }
 
 # Rows and channels, bottom up
@@ -97,13 +99,11 @@ proc strip {number} { dict get $draw::row($number) strip }
 puts "core: placing transistors"
 set top [channel 0 0.0]
 
-# Fold sinks
+# Recycling mirrors under the input pair, each pair alike in orientation
 set yc [rowframe 1 $top]
-draw::mos MS2 1 4.0 $yc
-draw::mos MS1 1 24.5 $yc
-draw::mos MS3 1 45.0 $yc
-draw::mos MS4 1 65.5 $yc
-draw::tap TAP1 1 psd 3.0 85.0 [strip 1] {3.3}
+draw::place 1 $yc 65.0 0.6 {MK2 MD2}
+draw::place 1 $yc 71.34 0.6 {MK1 MD1}
+draw::tap TAP1 1 psd 64.7 77.0 [strip 1] {68.36}
 set top [channel 1 [expr {[rowtop 1] + 0.35}]]
 
 # Switches, cascodes, mirror and level shifter, flipped but for the
@@ -111,8 +111,8 @@ set top [channel 1 [expr {[rowtop 1] + 0.35}]]
 set yc [rowframe 2 $top 0.45]
 foreach {name x} {
     MBA 8.0  MBD 9.3  MTD 10.6  MTA 11.9
-    MC1 43.0  MC2 48.35
-    MC4 55.0  MC3 57.3  MM2 59.6  MM1 62.4
+    MC1 34.31  MC2 43.97
+    MC4 54.84  MC3 57.82  MM2 60.8  MM1 62.9
     SC1 65.8  SC3 67.0  SC2 68.3  SI 69.6  SN1 79.6  SN3 80.8
     LN2 96.1  LN1 97.7
     MLI 99.9  MLR 101.2  MTN1 102.5  MTN2 103.8  MTP1 106.1  MTP2 107.9
@@ -122,8 +122,8 @@ foreach {name x} {
 draw::mos LP2 2 84.0 $yc
 draw::mos LP1 2 91.9 $yc
 draw::tap RESETTAP 2 psd 7.6 13.1 [strip 2] {10.355}
-draw::tap CASCTAP 2 hvpsd 42.7 53.3 [strip 2] {47.0}
-draw::tap MIRRORTAP 2 nsd 54.8 64.9 [strip 2] {59.475}
+draw::tap CASCTAP 2 hvpsd 34.0 53.3 [strip 2] {47.0}
+draw::tap MIRRORTAP 2 nsd 54.8 64.9 [strip 2] {62.75}
 draw::tap SWITCHTAP 2 psd 65.5 81.7 [strip 2] {69.385}
 draw::tap DARKTAP 2 psd 99.6 105.0 [strip 2] {99.75}
 draw::tap GATETAP 2 nsd 105.8 109.7 [strip 2] {109.35}
@@ -135,8 +135,10 @@ set top [channel 2 [expr {[rowtop 2] + 0.35}]]
 # switch under the tab of Chold
 set yc [rowframe 3 $top]
 draw::mos MT 3 4.0 $yc
-draw::mos MI1 3 65.0 $yc
-draw::mos MI2 3 71.06 $yc
+
+# Input pair halves in common centroid, VREF N N VREF; the halves' wells
+# overlap, which keeps the pair as wide as the undivided one
+draw::place 3 $yc 65.0 -0.63 {MI1A MI2B MI2A MI1B}
 draw::mos SN2 3 78.4 $yc 1
 draw::mos MK 3 81.4 $yc
 draw::mos MC 3 84.6 $yc
@@ -158,7 +160,7 @@ set top [channel 3 [expr {[rowtop 3] + 0.35}]]
 
 # Wells: the input pair sits in its own well on TAIL
 draw::rect nwell {*}[draw::extent {MT VDDTAP} 0.31]
-draw::rect nwell {*}[draw::extent {MI1 MI2 TAILTAP} 0.62]
+draw::rect nwell {*}[draw::extent {MI1A MI2B MI2A MI1B TAILTAP} 0.62]
 draw::rect nwell {*}[draw::extent {MC4 MC3 MM2 MM1 MIRRORTAP} 0.31]
 draw::rect nwell {*}[draw::extent {MTP1 MTP2 GATETAP} 0.31]
 draw::rect nwell {*}[draw::extent {LP2 LOADTAP2} 0.62]
@@ -298,11 +300,11 @@ puts "core: wiring"
 
 # Supplies
 set VSS [draw::net VSS {
-    0 0 {MS2.E MS4.E TAP1.T}
+    0 0 {MK2.E MD2.E MK1.E MD1.E TAP1.T}
     1 1 {RESETTAP.T CASCTAP.T SWITCHTAP.T LN2.Ov LN1.Ov DARKTAP.T}
     2 12 {HOLDTAP.T MSTAP.T}
     2 6 {}
-} {{0.5 0 1} {94.5 1 2}} [list [list 0.5 1 [expr {$ybottom + 1.5}]] [list 94.5 2 [expr {$ybig + 0.3}]]]]
+} {{64.4 0 1} {94.5 1 2}} [list [list 0.5 1 [expr {$ybottom + 1.5}]] [list 94.5 2 [expr {$ybig + 0.3}]]]]
 draw::rect m5 0.1 [expr {$ybottom + 1.0}] [expr {$x0 + 0.1}] [expr {$ybottom + 2.0}]
 set VDD [draw::net VDD {
     2 12 {VDDTAP.T MT.E MM2.O MM1.O MK.E}
@@ -311,32 +313,34 @@ set VDD [draw::net VDD {
 set VSW [draw::net VSW {1 7 {LP2.E LP1.O LOADTAP2.T LOADTAP1.T}} {} [list [list [expr {$xstart + 0.3}] 1 $yvsw]]]
 
 # OTA
-draw::net SINKL {0 1 {MS2.O MS1.E}}
-draw::net SINKR {0 4 {MS3.E MS4.O}}
-draw::net FOLDL {0 2 {MS1.O} 2 9 {MC1.O MI1.O}} {44.0}
-draw::net FOLDR {0 3 {MS3.O} 2 10 {MC2.O MI2.O}} {46.0}
-draw::net TAIL {2 11 {MT.O MI1.E MI2.E TAILTAP.T}}
-draw::net MIRROR {2 6 {MC1.E MC3.E} 1 3 {MM2.G MM1.G}} {57.0}
-draw::net TOPR {2 7 {MC4.O MM2.E}}
-draw::net TOPLC {2 8 {MC3.O MM1.E}}
-set VBN [draw::net VBN {1 0 {MS2.G MS1.G MS3.G MS4.G}}]
+draw::net FOLDL {0 1 {MK2.O} 2 9 {MC1.E MI1A.O}} {66.1}
+draw::net FOLDR {0 3 {MK1.O} 2 10 {MC2.E MI2A.O}} {72.3}
+draw::net TAIL {2 11 {MT.O MI1A.E MI2B.E MI2A.E MI1B.E TAILTAP.T}}
+draw::net MIRROR {2 6 {MC1.O MC3.O} 1 3 {MM2.G MM1.G}} {60.4}
+draw::net TOPR {2 7 {MC4.E MM2.E}}
+draw::net TOPLC {2 8 {MC3.E MM1.E}}
+
+# Diode nodes: each drops straight from its half of the pair to its mirror
+draw::net DIODER {0 2 {MD2.O} 1 0 {MK2.G MD2.G} 2 8 {MI2B.O}} {68.7}
+draw::net DIODEL {0 4 {MD1.O} 1 0 {MK1.G MD1.G} 2 7 {MI1B.O}} {74.9}
 set VBNC [draw::net VBNC {1 2 {MC1.G MC2.G}}]
 set VBPC [draw::net VBPC {1 2 {MC4.G MC3.G}}]
 set VBP [draw::net VBP {3 0 {MT.G}}]
 
 # OUT: one trunk at the foot of channel 2, with no other trunk on the
-# track beside it
+# track beside it. MC2 and MC4 are folded in two with OUT on the shared
+# middle contact, which halves the drain junction that 5 um would have.
 set OUT [draw::net OUT {
-    2 0 {MC2.E MC4.E SC1.E SN1.E MS.Ev MTN1.E MTN2.E MTP1.E MTP2.E}
+    2 0 {MC2.O MC4.O SC1.E SN1.E MS.Ev MTN1.E MTN2.E MTP1.E MTP2.E}
 } {} [list [list $xout 2 $yout]]]
 
-# N: the gate of MI2, SN2 and the tab of C_AZ in one short trunk
-set N [draw::net N {3 1 {MI2.G SN2.O}} {} [list [list $xnode 3 $ynode]]]
+# N: the gates of MI2A and MI2B, SN2 and the tab of C_AZ in one short trunk
+set N [draw::net N {3 1 {MI2B.G MI2A.G SN2.O}} {} [list [list $xnode 3 $ynode]]]
 
 # Auto-zero and hold-clear switches
 set VREF [draw::net VREF {
     2 5 {MTA.O MBA.O SC3.O SI.O SN3.O MLR.O}
-    3 0 {MI1.G}
+    3 0 {MI1A.G MI1B.G}
 } {63.5}]
 set IN [draw::net IN {2 2 {SC2.O SI.E MC.O MLI.O}} {} [list [list 80.6 2 [expr {$yaz + 0.3}]]]]
 draw::net IN {2 2 {MBD.O}} {} [list [list $xreset 2 $yinstrap]]
@@ -422,7 +426,7 @@ puts "core: labelling ports"
 foreach {name number} {
     VDD 2  VSS 0  VSW 1  IN 2  OUT 2  VREF 2  VTH 2  AZ 1  AZ_B 1  CLR 1  CLR_B 1
     SAMPLE 1  SAMPLE_B 1  SLOW 1  SLOW_B 1  PHI_D 1  PHI_A 1
-    VBP 3  VBPC 1  VBN 1  VBNC 1  VBC 3
+    VBP 3  VBPC 1  VBNC 1  VBC 3
 } {
     draw::pin $name [set $name] $number
 }
