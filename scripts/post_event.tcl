@@ -112,91 +112,6 @@ proc event::integral {times values t0 t1} {
     return $sum
 }
 
-# Pulses of an injected current: start, end and charge of each stretch
-# above LEVEL, with the charge taken over the whole stretch.
-proc event::pulses {times current level} {
-    set starts [measure::crossings $times $current $level rise]
-    set ends [measure::crossings $times $current $level fall]
-    set pulses {}
-    foreach start $starts {
-        set end {}
-        foreach candidate $ends {
-            if {$candidate > $start} {
-                set end $candidate
-                break
-            }
-        }
-        if {$end eq ""} {
-            error "post_event: an injected charge runs to the end of the record"
-        }
-        set width [expr {$end - $start}]
-        set charge [integral $times $current [expr {$start - $width}] [expr {$end + $width}]]
-        lappend pulses [list $start $end $charge]
-    }
-    return $pulses
-}
-
-# Change of the packet of each dump that took a single charge, from the
-# charge balance between the crossing that started it and the next
-# crossing: I (t_next - t_dump) + q = packet + (m - 1) packets of the
-# reference, where m counts the dumps in between, any at once set off by a
-# large charge included. DUMPS and FALLS are the rises and falls of PHI_D,
-# PULSES the injected charges, CURRENT the detector's. The reference
-# packet is CURRENT times the mean period of the dumps from REFERENCE_START
-# to ARM, the first period left out.
-proc event::arrival_changes {dumps falls pulses current reference_start arm} {
-    set reference {}
-    foreach t $dumps {
-        if {$t > $reference_start && $t < $arm} {
-            lappend reference $t
-        }
-    }
-    if {[llength $reference] < 3} {
-        error "post_event: fewer than three dumps before the single charges"
-    }
-    set period [expr {([lindex $reference end] - [lindex $reference 1]) / ([llength $reference] - 2)}]
-    set packet [expr {$current * $period}]
-    if {[llength $pulses] == 0} {
-        error "post_event: no single charge was injected"
-    }
-
-    set changes {}
-    foreach pulse $pulses {
-        lassign $pulse start end charge
-        set index -1
-        foreach t $dumps {
-            if {$t > $start} break
-            incr index
-        }
-        if {$index < 0 || [lindex $dumps $index] < $arm} {
-            error "post_event: a single charge lands outside a dump after [format %.4g $arm] s"
-        }
-        set dump [lindex $dumps $index]
-        set next {}
-        set count 0
-        foreach previous [lrange $dumps $index end-1] t [lrange $dumps [expr {$index + 1}] end] {
-            incr count
-            if {$t - $previous > 0.5 * $period} {
-                set next $t
-                break
-            }
-        }
-        if {$next eq ""} {
-            error "post_event: no crossing after the charge at [format %.4g $start] s"
-        }
-        set leave {}
-        foreach fall $falls {
-            if {$fall > $dump} {
-                set leave $fall
-                break
-            }
-        }
-        set change [expr {$current * ($next - $dump) + $charge - $count * $packet}]
-        lappend changes [dict create charge $charge before [expr {$leave - $end}] change $change packet $packet]
-    }
-    return $changes
-}
-
 # CPU seconds of the run from ngspice's rusage report in its log.
 proc event::cpu_seconds {path} {
     if {![file readable $path]} {
@@ -253,26 +168,6 @@ proc report {folder} {
     # comparator fall delay: OUT falling through VTH to COMP at half supply
     set out_down [measure::crossings $times $out $threshold fall]
     set comp_down [measure::crossings $times $comp $half fall]
-    # The bench's record has single charges; the unit tests' synthetic
-    # records have none.
-    set arrival {}
-    foreach record $records {
-        if {[lindex $record 0] eq "arrival"} {
-            set arrival [lindex $record 1]
-        }
-    }
-    if {[llength $arrival] == 4} {
-        lassign $arrival arrival_start arm arrival_stop arrival_current
-        set kept {}
-        foreach t $out_down {
-            if {$t < $arrival_start || $t > $arrival_stop} {
-                lappend kept $t
-            }
-        }
-        set out_down $kept
-    } elseif {[lsearch -exact -index 0 $records arrival] >= 0} {
-        error "post_event: the arrival record needs start, arm, stop and current"
-    }
     set fall_delays [event::delays $out_down $comp_down]
     if {[llength $fall_delays] == 0} {
         error "post_event: the comparator never followed OUT down"
@@ -322,23 +217,6 @@ proc report {folder} {
     puts "supply_charge_pc = [format %.4f [expr {$charge / ([llength $found] - 1) * 1e12}]]"
     set average [expr {[event::integral $times $monostable $first $last] / ($last - $first)}]
     puts "monostable_na = [format %.3f [expr {$average * 1e9}]]"
-
-    # single charges landing during a dump, the comparator's crossings
-    # there left out of its fall delay above
-    if {[llength $arrival] == 4} {
-        set pulses [event::pulses $times [measure::column $table injected_current] 1e-9]
-        set changes [event::arrival_changes [measure::crossings $times $phi_d $half rise] $d_down \
-            $pulses $arrival_current $arrival_start $arm]
-        set index 0
-        foreach change $changes {
-            incr index
-            dict with change {
-                puts "arrival_${index}_charge_fc = [format %.3f [expr {$charge * 1e15}]]"
-                puts "arrival_${index}_before_ns = [format %.1f [expr {$before * 1e9}]]"
-                puts "arrival_${index}_change_fc = [format %.4f [expr {$change * 1e15}]]"
-            }
-        }
-    }
 
     puts "cpu_s = [format %.1f [event::cpu_seconds [file join $folder run.log]]]"
 }

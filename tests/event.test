@@ -244,7 +244,7 @@ test event-12 {the post-script exits non-zero on an empty run folder} -body {
 # Load the post-script's procedures once, for the single-charge tests
 set arrival [interp create]
 $arrival eval [list set argv0 none]
-$arrival eval [list source [file join $root scripts post_event.tcl]]
+$arrival eval [list source [file join $root scripts post_arrival.tcl]]
 
 # Dumps every 7.5 us at 2 nA (15 fC each), then a 1.35 fC charge that adds
 # 0.2 fC to its dump's packet and a 15 fC charge that takes 0.5 fC from its
@@ -291,6 +291,21 @@ test event-17 {a current pulse's times and charge} -body {
 test event-18 {a current pulse cut off by the record fails} -body {
     $::arrival eval [list event::pulses {0 10e-9 10.001e-9 45e-9} {0 0 38.57e-9 38.57e-9} 1e-9]
 } -returnCodes error -match glob -result {*end of the record*}
+
+test event-19 {the single-charge post-script fails without its record} -body {
+    global env
+    set saved [array get env SIGNOFF_DIR]
+    set env(SIGNOFF_DIR) [run_folder event19 [list steps.txt "supply 1.2\narrival 5e-6 40e-6 130e-6 2e-9\n" \
+        run.log $::log]]
+    set code [catch {exec tclsh [file join $::root scripts post_arrival.tcl] 2>@1} message]
+    unset env(SIGNOFF_DIR)
+    array set env $saved
+    list $code [string match {*no table*} $message]
+} -result {1 1}
+
+test event-20 {an arrival record without its current fails} -body {
+    $::arrival eval [list report [run_folder event20 [list steps.txt "supply 1.2\narrival 5e-6 40e-6 130e-6\n"]]]
+} -returnCodes error -match glob -result {*start, arm, stop and current*}
 interp delete $arrival
 
 # Remove the scratch run folders
