@@ -61,7 +61,7 @@ The channel's plan was reviewed before any circuit was drawn, by readers who had
      - A SYNC pulse several clocks wide, read as a level at each clock, moves the restarted count to COUNT on the second clock and the frame is lost.
      - moderate
      - The frame boundary is the rising edge of SYNC, synchronised by two flip-flops and detected once. SYNC must stay high and low for at least two clock periods.
-     - controller testbench with 1-clock and 300 ns SYNC pulses (rtl.test); the frames and lossless benches drive 300 ns SYNC pulses
+     - controller testbench with SYNC pulses of 200 ns high and 200 ns low at two clock phases, 300 ns and 1 us (rtl.test); the frames and lossless benches drive 300 ns SYNC pulses
    * - V1
      - A Schmitt trigger of minimum devices conducts 10 to 25 uA while a slow ramp crosses it, about 1.8 pC an event, which costs 0.7 uW at 5 nA.
      - serious

@@ -210,6 +210,30 @@ module chargecount_ctrl_tb;
               $sformatf("count %0d, expected %0d", count, expect_new));
     endtask
 
+    // Close a frame with a 200 ns sync raised PHASE_NS after a clock edge,
+    // then close an empty one after 200 ns low, and count the next frame
+    task automatic shortest_sync(input real phase_ns, input string name);
+        send_events(5);
+        @(posedge clk);
+        #(phase_ns);
+        frame_cycles.delete();
+        pulse_sync(200);
+        after_edges(1);
+        check(count == 5, {name, ": moves the count"},
+              $sformatf("count %0d, expected 5", count));
+        #(phase_ns + 200 - 130);
+        pulse_sync(200);
+        after_edges(4);
+        check(frame_cycles.size() == 2, {name, ": two pulses 200 ns apart close two frames"},
+              $sformatf("%0d frame edges", frame_cycles.size()));
+        check(count == 0, {name, ": the frame between them is empty"},
+              $sformatf("count %0d", count));
+        send_events(6);
+        close_frame();
+        check(count == 6, {name, ": frame after it"},
+              $sformatf("count %0d", count));
+    endtask
+
     initial begin
         int first;
         int held;
@@ -320,17 +344,9 @@ module chargecount_ctrl_tb;
         check(count == 1022, "1022 events stop below full scale",
               $sformatf("count %0d", count));
 
-        // Close a frame with a one-clock sync
-        send_events(5);
-        after_edges(1);
-        pulse_sync(PERIOD);
-        after_edges(4);
-        check(count == 5, "one-clock sync moves the count",
-              $sformatf("count %0d", count));
-        send_events(6);
-        close_frame();
-        check(count == 6, "frame after a one-clock sync",
-              $sformatf("count %0d", count));
+        // Close frames with the shortest sync, 200 ns high and 200 ns low
+        shortest_sync(30, "shortest sync 30 ns after a clock edge");
+        shortest_sync(80, "shortest sync 80 ns after a clock edge");
 
         // Hold a long sync while events go on
         send_events(9);
