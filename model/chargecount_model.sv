@@ -101,24 +101,6 @@ module chargecount_model (
         return sigma * radius * $cos(6.283185307179586 * uniform());
     endfunction
 
-    // Split a line into whitespace-separated words
-    string words[$];
-
-    function automatic void split_words(input string text);
-        string word;
-        words.delete();
-        word = "";
-        for (int k = 0; k < text.len(); k++) begin
-            if (text[k] == 8'd32 || text[k] == 8'd9 || text[k] == 8'd10 || text[k] == 8'd13) begin
-                if (word.len() > 0) words.push_back(word);
-                word = "";
-            end else begin
-                word = {word, text.substr(k, k)};
-            end
-        end
-        if (word.len() > 0) words.push_back(word);
-    endfunction
-
     function automatic string parameter_name(input int index);
         string names[PARAMETER_COUNT] = '{
             "c_int", "v_ref", "v_th", "v_out_min", "v_out_max", "q_packet",
@@ -160,15 +142,22 @@ module chargecount_model (
         return index;
     endfunction
 
+    // Skip blanks after a value; true at the end of its line or file
+    function automatic bit line_ends(input int file);
+        int character;
+        do character = $fgetc(file);
+        while (character == " " || character == "\t");
+        return character == "\n" || character == "\r" || character == -1;
+    endfunction
+
     // Read the parameter file and the seeds
     task automatic load();
         string path;
         string line;
-        string rest;
+        string name;
         bit    seen[PARAMETER_COUNT];
         real   value;
         int    file;
-        int    number;
         int    index;
         int    seed;
         int    noise;
@@ -187,26 +176,20 @@ module chargecount_model (
         if (file == 0)
             $fatal(1, "chargecount_model: cannot open parameter file %s", path);
 
-        // Parse "name value" lines
+        // Read "name value" lines; a line that starts with # is a comment
         foreach (seen[k]) seen[k] = 1'b0;
-        number = 0;
-        while ($fgets(line, file)) begin
-            number++;
-            for (int k = 0; k < line.len(); k++)
-                if (line[k] == "#") begin
-                    if (k == 0) line = "";
-                    else line = line.substr(0, k - 1);
-                    break;
-                end
-            split_words(line);
-            if (words.size() == 0) continue;
-            if (words.size() != 2 || $sscanf(words[1], "%g%s", value, rest) != 1)
-                $fatal(1, "chargecount_model: %s line %0d is not 'name value'", path, number);
-            index = store(words[0], value);
+        while ($fscanf(file, "%s", name) == 1) begin
+            if (name.substr(0, 0) == "#") begin
+                void'($fgets(line, file));
+                continue;
+            end
+            if ($fscanf(file, "%g", value) != 1 || !line_ends(file))
+                $fatal(1, "chargecount_model: %s: the line of %s is not 'name value'", path, name);
+            index = store(name, value);
             if (index < 0)
-                $fatal(1, "chargecount_model: %s line %0d: unknown name %s", path, number, words[0]);
+                $fatal(1, "chargecount_model: %s: unknown name %s", path, name);
             if (seen[index])
-                $fatal(1, "chargecount_model: %s line %0d: %s given twice", path, number, words[0]);
+                $fatal(1, "chargecount_model: %s: %s given twice", path, name);
             seen[index] = 1'b1;
         end
         $fclose(file);

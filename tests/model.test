@@ -115,6 +115,15 @@ test model-7 {a garbled line fails} -body {
         [string match "*not 'name value'*" $one] [string match "*not 'name value'*" $two]
 } -result {1 1 1 1}
 
+test model-7a {a name without its value at the end of the file fails} -body {
+    events [params_file novalue.txt {} "c_extra\n"] 2e-9
+} -returnCodes error -match glob -result {*not 'name value'*}
+
+test model-7b {comment and blank lines after the parameters are skipped} -body {
+    set period [modelsim::mean_period [events [params_file comments.txt {} "# closing comment\n\n# and another\n"] 2e-9]]
+    near $period 7.5e-6 7.5e-9
+} -result 1
+
 test model-8 {a name given twice fails} -body {
     events [params_file twice.txt {} "v_th 0.45\n"] 2e-9
 } -returnCodes error -match glob -result {*v_th given twice*}
