@@ -66,5 +66,35 @@ test datasheet-10 {a curve without a counts column fails} -body {
     datasheet::read_curve [scratch_file nocounts.csv "current_a,expected\n1e-9,200\n2e-9,400\n"]
 } -returnCodes error -match glob -result {*no current_a and counts*}
 
+# Read a file's bytes
+proc contents {path} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+test datasheet-11 {plots drawn into a folder leave the committed ones alone} -body {
+    set output [file join [temporaryDirectory] datasheet plots]
+    set committed {}
+    foreach name {figures.csv counts.png charge.png residual.png} {
+        lappend committed [contents [file join $root doc datasheet $name]]
+    }
+    datasheet::main [list $output]
+    set same {}
+    foreach name {figures.csv counts.png charge.png residual.png} data $committed {
+        lappend same [expr {[contents [file join $root doc datasheet $name]] eq $data}]
+    }
+    set drawn {}
+    foreach name {counts charge residual} {
+        lappend drawn [expr {[file size [file join $output $name.png]] > 0}]
+    }
+    list $same $drawn
+} -result {{1 1 1 1} {1 1 1}}
+
+test datasheet-12 {more than one folder fails} -body {
+    datasheet::main {a b}
+} -returnCodes error -match glob -result {usage:*}
+
 file delete -force [file join [temporaryDirectory] datasheet]
 cleanupTests
