@@ -2,9 +2,9 @@
 
 SIGNOFF ?= signoff
 LAYOUT := build/layout/core.gds
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/core.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typ corners mismatch test unit core curve logic datasheet clean
+.PHONY: all rtl typ corners mismatch test unit layout core curve logic datasheet plots packets clean
 
 all: rtl
 
@@ -15,7 +15,8 @@ build/rtl/chargecount_ctrl.vvp: rtl/chargecount_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-# Whole channel at typical: power-up, calibration, then 200 us frames
+# Whole channel at typical: three records side by side, each with power-up,
+# calibration and one 200 us frame at 0.5, 2 or 5 nA
 typ: rtl $(LAYOUT)
 	$(SIGNOFF) sim signoff/chargecount.toml frames --corner tt
 
@@ -44,6 +45,16 @@ logic:
 datasheet:
 	tclsh scripts/datasheet.tcl
 
+# The same plots drawn into build/, leaving doc/ as committed
+plots:
+	tclsh scripts/datasheet.tcl build/datasheet/plots
+
+# Packets of the frames records
+packets:
+	tclsh scripts/packets.tcl tests/cases/frames_packets_0p5na.inc IPK IN 1 "{180e-6 380e-6 0.5e-9}"
+	tclsh scripts/packets.tcl tests/cases/frames_packets_2na.inc IPK IN 2 "{180e-6 380e-6 2e-9}"
+	tclsh scripts/packets.tcl tests/cases/frames_packets_5na.inc IPK IN 3 "{180e-6 380e-6 5e-9}"
+
 # Unit tests of the measurements, the packet source and the logic
 unit: rtl
 	tclsh tests/all.tcl
@@ -57,17 +68,22 @@ $(LAYOUT): layout/core.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	test -s $@
 
-core:
+layout:
 	rm -f $(LAYOUT)
 	$(MAKE) $(LAYOUT)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/core_layout.png -r layout/render.py
 
-# What CI runs
+# Core layout and its sign-off: DRC, LVS, extraction and extracted benches
+core: layout
+	$(SIGNOFF) run signoff/core.toml
+
+# What CI runs; the core's sign-off comes with the core
 test: unit core
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
+	$(MAKE) plots
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
