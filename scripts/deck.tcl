@@ -2,7 +2,10 @@
 
 package require Tcl 8.6
 
-namespace eval deck {}
+namespace eval deck {
+    variable runs {}
+    variable ended {}
+}
 
 # Read a whole file, failing when it is missing.
 proc deck::read_file {path} {
@@ -133,11 +136,99 @@ proc deck::simulate {deck folder} {
     if {$code} {
         error "deck: ngspice stopped on $name: $message"
     }
+    check $name $output
+    return $output
+}
+
+# Fail on an error line of OUTPUT or on a warning after which ngspice
+# goes on with a wrong value
+proc deck::check {name output} {
     set fatal {timestep too small|^error|simulation\(s\) aborted|no such vector|failed!|^warning from checkvalid|^warning: (upper|lower) limit|ic on non-existent node|unable to open|mismatched xspice|time reversal}
     if {[regexp -line -nocase "^.*($fatal).*\$" $output line]} {
         error "deck: $name: $line"
     }
-    return $output
+}
+
+# Run ngspice on several decks at once, each in its own folder, and wait
+# for all of them. The output of each goes to NAME.log beside its deck,
+# and a failed run's output is echoed. Fails when any run failed, after
+# all have ended. Returns a dict of deck name to output and wall seconds.
+proc deck::simulate_together {decks} {
+    variable runs
+    set runs [dict create]
+    set start [pwd]
+
+    # start every run
+    foreach deck $decks {
+        set name [file rootname [file tail $deck]]
+        if {[dict exists $runs $name]} {
+            error "deck: two decks named $name"
+        }
+        puts "deck: starting $name"
+        cd [file dirname $deck]
+        set code [catch {open |[list ngspice -b $deck 2>@1] r} channel]
+        cd $start
+        if {$code} {
+            error "deck: ngspice did not start on $name: $channel"
+        }
+        fconfigure $channel -blocking 0
+        dict set runs $name [dict create deck $deck channel $channel \
+            started [clock milliseconds] output "" code 0 message ""]
+        fileevent $channel readable [list deck::collect $name]
+    }
+
+    # wait for the last to end
+    set open [llength $decks]
+    while {$open > 0} {
+        vwait [namespace current]::ended
+        incr open -1
+    }
+
+    # write the logs, then fail on any run that failed
+    set result [dict create]
+    set failures {}
+    dict for {name run} $runs {
+        set output [dict get $run output]
+        set log [file join [file dirname [dict get $run deck]] $name.log]
+        set channel [open $log w]
+        puts -nonewline $channel $output
+        close $channel
+        set code [dict get $run code]
+        set message [dict get $run message]
+        if {!$code} {
+            set code [catch {check $name $output} message]
+        }
+        if {$code} {
+            puts $output
+            lappend failures $message
+        }
+        dict set result $name [dict create output $output wall [dict get $run wall]]
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures "; "]
+    }
+    return $result
+}
+
+# Read what a run has printed; at its end, close it and note its exit
+proc deck::collect {name} {
+    variable runs
+    variable ended
+    set channel [dict get $runs $name channel]
+    dict set runs $name output "[dict get $runs $name output][read $channel]"
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set code [catch {close $channel} message]
+    set wall [expr {([clock milliseconds] - [dict get $runs $name started]) / 1000.0}]
+    dict set runs $name wall $wall
+    if {$code} {
+        dict set runs $name code 1
+        dict set runs $name message "deck: ngspice stopped on $name: $message"
+    }
+    puts "deck: $name ended after [format %.0f $wall] s"
+    set ended $name
 }
 
 # CPU seconds of a run from the closing 'rusage time' line.

@@ -53,21 +53,25 @@ test packets-7 {a bad seed fails} -body {
     packets::arrivals x {{0 1e-6 1e-9}}
 } -returnCodes error -match glob -result {*seed*}
 
-test packets-8 {the committed frames record is what the generator writes} -body {
-    set path [file join [temporaryDirectory] frames_packets.inc]
-    set committed [file join $root tests cases frames_packets.inc]
-    set channel [open $committed r]
-    set text [read $channel]
-    close $channel
-    regexp {seed (\d+)\)} $text -> seed
-    regexp {segments: ([^\n]*)} $text -> segments
-    regexp {\n(\S+) (\S+) 0 PWL} $text -> name node
-    packets::write $path $name $node $seed $segments
-    set channel [open $path r]
-    set fresh [read $channel]
-    close $channel
-    file delete $path
-    expr {$fresh eq $text}
-} -result 1
+test packets-8 {the committed frames records are what the generator writes} -body {
+    set same {}
+    foreach label {0p5na 2na 5na} {
+        set path [file join [temporaryDirectory] frames_packets_$label.inc]
+        set committed [file join $root tests cases frames_packets_$label.inc]
+        set channel [open $committed r]
+        set text [read $channel]
+        close $channel
+        regexp {seed (\d+)\)} $text -> seed
+        regexp {segments: ([^\n]*)} $text -> segments
+        regexp {\n(\S+) (\S+) 0 PWL} $text -> name node
+        packets::write $path $name $node $seed $segments
+        set channel [open $path r]
+        set fresh [read $channel]
+        close $channel
+        file delete $path
+        lappend same [expr {$fresh eq $text}]
+    }
+    set same
+} -result {1 1 1}
 
 cleanupTests

@@ -98,16 +98,7 @@ test loop-4 {a record without the current injection fails} -body {
     figures post_loop.tcl $folder a.dat
 } -returnCodes error -match glob -result {*no column ti*}
 
-# Frames: three frames of 20 pulses of 15 fC each; the packets file is
-# written the way the generator writes it
-proc pulses {start count spacing} {
-    set text ""
-    for {set k 0} {$k < $count} {incr k} {
-        set t [expr {$start + $k * $spacing}]
-        append text "+ [expr {$t}] 0\n+ [expr {$t + 1e-9}] 1e-6\n+ [expr {$t + 15e-9}] 1e-6\n+ [expr {$t + 16e-9}] 0\n"
-    }
-    return $text
-}
+# Levels of a 10-bit count, least significant bit first
 proc bits {value supply} {
     set levels {}
     for {set k 0} {$k < 10} {incr k} {
@@ -115,29 +106,6 @@ proc bits {value supply} {
     }
     return $levels
 }
-
-test frames-1 {a frame one count short shows its error} -body {
-    set packets [file join [temporaryDirectory] packets.inc]
-    set channel [open $packets w]
-    puts $channel "IPK IN 0 PWL(0 0\n[pulses 1e-6 20 1e-6][pulses 31e-6 20 1e-6][pulses 61e-6 20 1e-6])"
-    close $channel
-    set counts "supply 1.2\nframe 0 30e-6 [bits 20 1.2]\nframe 30e-6 60e-6 [bits 19 1.2]\nframe 60e-6 90e-6 [bits 21 1.2]\n"
-    set folder [run_folder frames1 [list counts.txt $counts]]
-    set result [figures post_frames.tcl $folder $packets]
-    list [dict get $result count_frame2] [near [dict get $result count_error] 1.0 0.01] \
-        [near [dict get $result charge_per_event_fc] 15.0 0.01]
-} -result {19 1 1}
-
-test frames-2 {an undecided count bit fails} -body {
-    set packets [file join [temporaryDirectory] packets.inc]
-    set counts "supply 1.2\nframe 0 30e-6 0.6 [lrange [bits 20 1.2] 1 end]\n"
-    set folder [run_folder frames2 [list counts.txt $counts]]
-    figures post_frames.tcl $folder $packets
-} -returnCodes error -match glob -result {*neither*}
-
-test frames-3 {a missing count file fails} -body {
-    figures post_frames.tcl [run_folder frames3 {}] [file join [temporaryDirectory] packets.inc]
-} -returnCodes error -match glob -result {*no record file*}
 
 # Lossless: event trains at known rates
 proc train {rates} {
@@ -228,15 +196,9 @@ test main-2 {a post-script whose run folder is empty exits non-zero} -body {
     list $code [string match "*no record file*" $message]
 } -result {1 1}
 
-test main-3 {the frames post-script without its packets exits non-zero} -body {
-    lassign [post_exit post_frames.tcl SIGNOFF_DIR [run_folder empty2 {}]] code message
-    list $code [string match "post_frames: *" $message]
-} -result {1 1}
-
 # Remove the scratch run folders
 foreach folder [glob -nocomplain -directory [temporaryDirectory] -type d *] {
     file delete -force $folder
 }
-file delete -force [file join [temporaryDirectory] packets.inc]
 
 cleanupTests

@@ -112,23 +112,26 @@ The logic benches take seconds, and the flow took 206 s of wall time on eight co
 
 ## Use
 
-    make typ        # whole channel at tt: power-up, calibration, 200 us frames at 0.5, 2 and 5 nA
+    make typ        # whole channel at tt: three records side by side, each with power-up, calibration and one 200 us frame at 0.5, 2 or 5 nA
     make corners    # crossings of the ranges, each block's shortest bench; writes doc/crossings.md
     make mismatch   # 20 fixed-seed mismatch samples of event_path and core_write; writes doc/mismatch.md
-    make core       # draw the core in Magic, write build/layout/core.gds and doc/core_layout.png
+    make layout     # draw the core in Magic, write build/layout/core.gds and doc/core_layout.png
+    make core       # make layout, then the core's sign-off (signoff/core.toml)
     make curve      # model bench at tt, then the model's counting curve; writes doc/curve.csv
     make logic      # logic bench and reset test around the model, then the controller's OpenROAD flow
     make datasheet  # plots of doc/datasheet.md from the last signoff run and doc/curve.csv
+    make plots      # the same plots drawn into build/datasheet/plots, leaving doc/ alone
+    make packets    # rewrite the frames records' packet files in tests/cases
 
-`make typ`, `make corners`, `make mismatch` and `make curve` build the core's GDS first when it is missing, since the channel's benches simulate its extraction. `make datasheet` refreshes doc/datasheet/figures.csv from build/signoff/chargecount when a signoff run has left it there, and otherwise draws from the committed file.
+`make typ`, `make corners`, `make mismatch` and `make curve` build the core's GDS first when it is missing, since the channel's benches simulate its extraction. `make typ` runs the frames bench, which starts the three records as separate single-threaded ngspice runs, each in its own folder under the bench's run folder, and prints the count of each frame, the count expected from its packets' charge, the charge per event, the power of each record and the CPU and wall seconds of each. `make datasheet` refreshes doc/datasheet/figures.csv from build/signoff/chargecount when a signoff run has left it there, and otherwise draws from the committed file. `make core` runs the core's whole sign-off: Magic build, DRC, LVS, capacitance extraction and the extracted core_write bench at every corner.
 
-The project needs ngspice 45, Icarus Verilog 13, Magic, KLayout, OpenROAD with the kit's stock flow under FLOW_HOME, gnuplot, the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib, and the sign-off command `signoff`. signoff judges the benches against the specification's rows, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its reason and best figure.
+The project needs ngspice 45, Icarus Verilog 13, Magic, KLayout, OpenROAD with the kit's stock flow under FLOW_HOME, gnuplot (Debian's gnuplot-nox), the IHP SG13G2 kit under PDK_ROOT, Tcl 8.6 with tcllib, and the sign-off command `signoff`. signoff judges the benches against the specification's rows, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which lists every unmet row with its reason and best figure.
 
 ## Testing
 
-    make test       # what CI runs: unit tests, the core, then signoff on every configuration
+    make test       # what CI runs: unit tests, the core with its sign-off, signoff on the channel, then the datasheet's plots into build/
 
-`bash .ci/run` installs what it needs and runs `make test` with an empty HOME, and prints signoff/pending at the end.
+`make test` stops at the first signoff run that does not end in a pass or an open verdict, and runs the core's sign-off once, as part of `make core`. It draws the datasheet's plots into build/datasheet/plots from the channel's run, so a missing gnuplot fails it, and leaves the committed plots in doc/datasheet as they are. `bash .ci/run` installs what it needs, gnuplot-nox among it, checks for the tools the machine provides and runs `make test` with an empty HOME, and prints signoff/pending at the end.
 
 ## Open items
 
@@ -144,4 +147,3 @@ Known and not mended here:
 - The monostable's inner nets and the comparator carry no estimated wiring, and the timers' ramps take their capacitance from the detectors' gates, so the pulse, recovery and phase times move once those blocks are drawn. At ff_hot the comparator and monostable draw 71 nA idle and the monostable averages 88 nA at 5 nA input (19 nA at tt, against its 20 nA share); power is specified at tt only (doc/notes/bias-current-budget.md).
 - The model's packet is characterised with full 375 ns dump phases, so it does not follow a dump that ends before the CTIA has taken the packet. The event_pulse row keeps the pulse above 250 ns, and the planted circuit fault relies on exactly this difference.
 - The model leaves out the noise below 1 kHz, a slow drift common to the packets of a frame.
-- The controller's own testbench (tests/rtl/chargecount_ctrl_tb.sv) also drives a SYNC pulse one clock long, shorter than the two clocks that the synchroniser needs. It passes only because the pulse is raised mid-cycle in a zero-delay simulation; the logic bench around the model uses SYNC pulses of two and ten clocks.
