@@ -11,7 +11,10 @@ XMC D G IN VSS sg13_lv_nmos w=0.15u l=3u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMK VDD VBC D VSS sg13_lv_nmos w=0.3u l=2u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * Chold, top plate on G
-XCH G VSS cap_cmim w=25.8u l=25.8u
+* 2 pF: the OTA's noise freezes on G as kT over the OTA's output load, so
+* Chold sets it rather than any transconductance; twice the old 1 pF also
+* halves the hold step and the tunnelling droop
+XCH G VSS cap_cmim w=36.5u l=36.5u
 
 * write switch: thick oxide, no gate tunnelling, gate at VSW
 XMS OUT SW G VSS sg13_hv_nmos w=0.6u l=0.45u as=0.20p ad=0.20p ps=1.88u pd=1.88u
@@ -19,15 +22,16 @@ XMS OUT SW G VSS sg13_hv_nmos w=0.6u l=0.45u as=0.20p ad=0.20p ps=1.88u pd=1.88u
 XMD G SWB G VSS sg13_hv_nmos w=0.3u l=0.45u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * loop capacitor for the end of the write
-* Five 50 fF units bring the write loop to about 3.5 times Cint, which
-* narrows the band of noise that G freezes. The top plate follows OUT
-* through the whole write, so the bottom plate joins IN (at VREF) without a
-* step. Both plates let go 1 us after hold, once G is frozen.
-XCL1 TOPL BOTL cap_cmim w=5.77u l=5.77u
-XCL2 TOPL BOTL cap_cmim w=5.77u l=5.77u
-XCL3 TOPL BOTL cap_cmim w=5.77u l=5.77u
-XCL4 TOPL BOTL cap_cmim w=5.77u l=5.77u
-XCL5 TOPL BOTL cap_cmim w=5.77u l=5.77u
+* Five 100 fF units, 0.5 pF, narrow the band of noise that G freezes: the
+* copier's channel noise and the shot noise freeze as 1/sqrt(C_loop), and
+* the OTA's share falls with C_IN/C_loop. The top plate follows OUT through
+* the whole write, so the bottom plate joins IN (at VREF) without a step.
+* Both plates let go 1 us after hold, once G is frozen.
+XCL1 TOPL BOTL cap_cmim w=8.16u l=8.16u
+XCL2 TOPL BOTL cap_cmim w=8.16u l=8.16u
+XCL3 TOPL BOTL cap_cmim w=8.16u l=8.16u
+XCL4 TOPL BOTL cap_cmim w=8.16u l=8.16u
+XCL5 TOPL BOTL cap_cmim w=8.16u l=8.16u
 * Top plate to OUT while SAMPLE or SLOW is high: two minimum transmission
 * gates, so the one that opens at hold injects almost nothing into G.
 XMTN1 OUT SAMPLE TOPL VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u

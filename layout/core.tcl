@@ -42,10 +42,11 @@ set sizes {
     LP1  {sg13_hv_pmos  0.3   1     1}
     LP2  {sg13_hv_pmos  0.3   1     1}
 }
-# MIM sides (um): Cint, Creset and loop units; C_AZ; Chold; start-up
+# MIM sides (um): Cint and Creset units; loop units; C_AZ; Chold; start-up
 set unit 5.77
+set loopunit 8.16
 set offset 25.8
-set hold 25.8
+set hold 36.5
 set startup 2.5
 
 source [file join [file dirname [info script]] draw.tcl]
@@ -176,11 +177,12 @@ set ymain [expr {$ycap + $plate + $lane}]
 set ytop [expr {$ymain + $plate + $lane}]
 set xend [expr {$x0 + 6 * $plate + 5 * $gap}]
 set big [expr {$offset + 1.2}]
+set holdplate [expr {$hold + 1.2}]
 set ybig [expr {$ytop + $plate - $big}]
 set yaz [expr {$ycap + 1.0}]
 set xoffset 61.0
 set xhold 93.0
-set yloop [expr {$ybig + $big + 6.5}]
+set yloop [expr {$ybig + $holdplate + 6.5}]
 proc column {c} { expr {$::x0 + $c * $::pitch} }
 
 puts "core: drawing capacitors"
@@ -256,9 +258,10 @@ draw::topvia $xnode $ynode
 
 # Chold: VSS below and around, G on top with a tab south
 # A TopMetal1 ring on VSS shields G from C_AZ and the loop capacitor; its
-# Metal5 grows under the ring to meet it.
+# Metal5 grows under the ring to meet it. Chold keeps its foot and tab
+# where they were and grows east and north, clear of the rows below.
 draw::mim $xhold $ybig $hold
-draw::rect m5 [expr {$xhold - 3.3}] [expr {$ybig - 3.3}] [expr {$xhold + $big + 3.3}] [expr {$ybig + $big + 3.3}]
+draw::rect m5 [expr {$xhold - 3.3}] [expr {$ybig - 3.3}] [expr {$xhold + $holdplate + 3.3}] [expr {$ybig + $holdplate + 3.3}]
 set inner [list [expr {$xhold + 0.8 - 1.7}] [expr {$ybig + 0.8 - 1.7}] \
     [expr {$xhold + 0.4 + $hold + 1.7}] [expr {$ybig + 0.4 + $hold + 1.7}]]
 lassign $inner left bottom right top
@@ -277,10 +280,14 @@ draw::rect m6 [expr {$xtab - 0.82}] [expr {$yhold - 0.82}] [expr {$xtab + 0.82}]
 draw::topvia $xtab $yhold
 
 # Loop capacitor: five units on one plate pair above Chold, both plates
-# reached at its east half, away from the tab of Chold
+# reached near its middle, away from the tab of Chold
+# The row ends flush with Chold's ring and overhangs C_AZ to the west, so
+# the wider units leave the plates' risers where they were.
 set xtopl 110.5
 set xbotl 112.5
-draw::mimrow 91.0 $yloop $unit 5 0.6
+set looprow [expr {5 * ($loopunit + 1.2) + 4 * 0.6}]
+set xloop [expr {$xhold + $holdplate + 3.3 - $looprow}]
+draw::mimrow $xloop $yloop $loopunit 5 0.6
 draw::rect m6 [expr {$xtopl - 0.82}] [expr {$yloop - 2.22}] [expr {$xtopl + 0.82}] [expr {$yloop + 0.9}]
 draw::topvia $xtopl [expr {$yloop - 1.4}]
 
