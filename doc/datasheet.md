@@ -43,7 +43,7 @@ A calibration runs after RST_N is released, on the controller's clock. It must s
 | Auto-zero | 0 | 10 us | Cint is shorted and C_AZ samples the CTIA's offset (AZ) |
 | Write switch closed | 5 us | | G is set to VREF with the copier off (SAMPLE) |
 | Dark write | 10 us | 140 us | the CTIA writes the dark current into the copier |
-| Loop capacitor | 120 us | 141 us | a 250 fF capacitor joins the write loop, which narrows the band of noise that G freezes (SLOW) |
+| Loop capacitor | 120 us | 141 us | a 500 fF capacitor joins the write loop, which narrows the band of noise that G freezes (SLOW) |
 | Hold | 140 us | | the write switch opens |
 | Clear | 145 us | 155 us | Cint is emptied while C_AZ keeps its charge (CLR) |
 | Acquire | 155 us | | dumps are enabled and READY rises |
