@@ -11,10 +11,10 @@ XMC D G IN VSS sg13_lv_nmos w=0.15u l=3u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMK VDD VBC D VSS sg13_lv_nmos w=0.3u l=2u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * Chold, top plate on G
-* 2 pF: the OTA's noise freezes on G as kT over the OTA's output load, so
-* Chold sets it rather than any transconductance; twice the old 1 pF also
-* halves the hold step and the tunnelling droop
-XCH G VSS cap_cmim w=36.5u l=36.5u
+* 3 pF: the OTA's noise freezes on G as kT over the OTA's output load, so
+* Chold sets it rather than any transconductance. At 2 pF the recycling
+* input stage's extra noise left 85 pA of dark calibration at ff_hot.
+XCH G VSS cap_cmim w=44.7u l=44.7u
 
 * write switch: thick oxide, no gate tunnelling, gate at VSW
 XMS OUT SW G VSS sg13_hv_nmos w=0.6u l=0.45u as=0.20p ad=0.20p ps=1.88u pd=1.88u

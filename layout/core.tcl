@@ -48,7 +48,7 @@ set sizes {
 set unit 5.77
 set loopunit 8.16
 set offset 25.8
-set hold 36.5
+set hold 44.7
 set startup 2.5
 
 source [file join [file dirname [info script]] draw.tcl]
