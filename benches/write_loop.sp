@@ -44,7 +44,7 @@ XCOMP vdd 0 outa vth comp vbne vbpe comparator
 CWIN in 0 25f
 CWOUT outa 0 17f
 CWN n 0 8f
-CWG xdark.g 0 23f
+CWG xdark.g 0 27f
 
 * DC paths for the integrator's operating point only. 1 TOhm across Cint
 * sets the write's balance within 1 pA and moves the loop gain only below

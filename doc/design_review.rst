@@ -128,3 +128,38 @@ The plan for the real-number model, its block benches, the logic benches, the co
      - Not modelled. The datasheet says that the noise below 1 kHz is left out.
      - datasheet, noise section
 
+
+Review of the revision after sign-off
+-------------------------------------
+
+The revision that widens the margins (more capacitance in the dark memory, a recycling input stage, the frames record split three ways) and draws the whole channel was read by a reviewer who had no part in it, with the specification, the plan, the circuits as built, the README's results and the design notes. W2 and W3 bear on drawing the comparator, monostable and bias, which has not been done yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - G follows OUT through the closed write switch, so the OTA's noise reaches G over the OTA's own band and freezes about γ′·(1 + C_IN/C_loop)·kT/C_OUT, and Gm cancels. A recycling stage raises γ′, and at K = 2 the dark calibration at ff_hot and 4 nA would rise from 100.6 to about 115 pA against 120.
+     - serious
+     - The frozen noise is lowered by capacitance: Chold 2 pF and a 0.5 pF loop capacitor (five 100 fF units). The recycling stage's extra Gm lifts the write loop's second pole, and the stage was run through the darkres .noise bench before it was adopted.
+     - darkres bench: dark_calibration and the stretch row dark_calibration_target (at most 85 pA) at every corner and both dark currents, and over mismatch; write_loop_phase_margin
+   * - W2
+     - A drawn ramp capacitor is emptied and recharged at each event, about 5.5 fC per event for each femtofarad added to all three ramps, so 20 fF per ramp passes the 0.15 pC event_charge row.
+     - serious
+     - Each ramp stays within about 14 fF, the pulse is re-centred by its number of current units and the reset sinks scale with the capacitance.
+     - not yet covered: the event path is still a schematic without drawn ramps (signoff/pending, channel_drawn)
+   * - W3
+     - Extraction adds junction areas and wire to every inner net of the event path, which has already stopped mismatch samples. The event path's charge is measured from its own sources, which a channel cell with one VDD pin would not have.
+     - serious
+     - Each detector chain makes one fast edge per crossing, all 20 mismatch samples pass with estimated wire and junction areas before extraction, and the comparator and monostable get their own supply pins.
+     - not yet covered (signoff/pending, channel_drawn and mismatch_sample_14)
+   * - W4
+     - The margin targets did not add up, and the measured sag of IN (210 uV per nA at ff_hot) is 1.5 times I/gm of the pair, so OUT's load or a Gm loss in the fold was larger than budgeted.
+     - moderate
+     - The sag was split first: the thick-oxide pair's own gm, a fold loss of 11 to 18% from 60 nA cascodes, and about 23 fF on OUT (design note "Split of IN's sag, and the recycling input stage"). The recycling folded cascode at K = 2 raises Gm 1.53 to 1.58 times for 180 nA. The targets are the INL stretch, lossless at most 0.45%, dark calibration at most 85 pA and power at most 1.45 uW.
+     - lossless (the stretch row lossless_stretch), model (inl), frames (power), ctia_loop (ctia_phase_margin, with the planted fault recycling_mirror_long)
