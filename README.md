@@ -13,7 +13,7 @@ igu-chargecount is one readout channel for a direct-conversion CdTe X-ray pixel 
        |     VREF ---[+/         |                  |
        |                         +--[HV switch]-- G +--[monostable]-- EVENT --> counter
        |                         +--[loop cap 500 fF, SLOW]           |  ^ DUMP_EN
-       +--< copier (cascoded, gate G, Chold 2 pF) <--+                | PHI_D, PHI_A
+       +--< copier (cascoded, gate G, Chold 3 pF) <--+                | PHI_D, PHI_A
        |                                                              v
        +--< Creset bottom plate during PHI_D -------------------[reset network]
 ```
@@ -21,9 +21,9 @@ igu-chargecount is one readout channel for a direct-conversion CdTe X-ray pixel 
 | Block | Source | Contents |
 |---|---|---|
 | Bias | circuits/bias.spice | cascode mirror of the 100 nA IBIAS; separate 25 nA lines VBPE and VBNE, decoupled by 200 fF, for the comparator and the monostable |
-| CTIA | circuits/ctia.spice | folded-cascode OTA with a thick-oxide PMOS input pair, Cint (two 50 fF units), C_AZ, the auto-zero T switch and the CLR T switch across Cint |
+| CTIA | circuits/ctia.spice | recycling folded-cascode OTA: a thick-oxide PMOS input pair split into halves, 1 to 2 thin-oxide mirrors that recycle one half of each side into the other side's fold node, NMOS and PMOS cascodes; Cint (two 50 fF units), C_AZ, the auto-zero T switch and the CLR T switch across Cint |
 | Reset network | circuits/resetnet.spice | Creset (two 50 fF units, in one common-centroid array with Cint) and four NMOS switches |
-| Dark memory | circuits/darkmem.spice | cascoded NMOS copier, thick-oxide write switch with half-size dummy, Chold 2 pF, level shifter to VSW, and the 500 fF loop capacitor that joins the write loop at its end |
+| Dark memory | circuits/darkmem.spice | cascoded NMOS copier, thick-oxide write switch with half-size dummy, Chold 3 pF, level shifter to VSW, and the 500 fF loop capacitor that joins the write loop at its end |
 | Comparator | circuits/comparator.spice | two stages, continuous time, output through a current-limited chain of thick-oxide inverters |
 | Monostable | circuits/monostable.spice | three ramp timers (pulse, recovery, phase gap) into thick-oxide detector chains; no latch and no Schmitt trigger; non-overlapping PHI_D and PHI_A, EVENT |
 | Core | circuits/core.spice, layout/core.tcl | CTIA, reset network and dark memory: the drawn and extracted cell |

@@ -37,3 +37,24 @@ Half of the signal passes the recycling mirrors, so their pole forms a doublet w
 | Crossover (MHz) | 4.45 | 4.58 | 4.10 |
 
 The same split predicts a sag of about 124, 121 and 133 uV per nA at tt, ss_cold and ff_hot with today's OUT load.
+
+## Outcome on the extracted core
+
+The extracted core reads Gm = 9.31 uS and 129.4 fF on OUT with IN and N held (DC and AC deck at tt on the extraction of the model bench's run), so C_L is 24 fF beside Cint's 105.4 fF, as before, and the sag follows Gm. The benches below are `signoff sim` runs of one bench at one corner on 2026-12-21, with the core from its extraction. The lossless runs are of commit 1538b51 (Chold 2 pF), the model runs of commit bc4c22f (Chold 3 pF); Chold does not enter the packet.
+
+| Figure | Limit or target | tt | ss_cold | ff_hot | Before (run C) |
+|---|---|---|---|---|---|
+| IN's sag, model bench (uV per nA) | about 120 | 134.6 | 139.9 | 134.7 | 190, 185, 210 |
+| Packet growth, model bench (fC per nA) | | 0.0162 | 0.0181 | 0.0144 | 0.022 to 0.023 |
+| lossless slope error | at most 0.45% (stretch) | 0.465% | 0.479% | 0.507% | 0.629, 0.630, 0.712% |
+| inl, model | at most 1 count (stretch) | 1.101 | 1.019 | 0.757 | 1.496, 1.502, 1.094 |
+| model_agreement | at most 2% | 0.110% | 0.119% | 0.044% | 0.174, 0.145, 0.194% |
+| power over the 5 nA frame, frames bench | at most 1.45 uW (target) | 1.356 uW | | | 1.21 uW |
+
+The INL stretch and the 0.45% lossless target are still missed at tt and ss_cold. Three routes were tried:
+
+1. Recycling stage with thick-oxide mirrors (w=2u and 4u, l=2u): Gm 10.0 uS on the schematic, but the mirror pole near 2 MHz took the CTIA's margin to 52 to 56 degrees. Dropped.
+2. Recycling stage with thin-oxide mirrors (w=1u and 2u, l=1u), adopted: the figures above.
+3. Mirrors of w=2u and 4u, l=1u: Gm 10.98 uS at tt on the schematic (11% more), with 62.7 degrees of margin, but the mirrors' ratio rises with their width and the CTIA draws 114 nA more, about 0.14 uW, which takes power to about 1.49 uW against the 1.45 uW target. Dropped.
+
+In weak inversion Gm is the stage's whole current over 2nUT, whatever K is, so the recycling stage already spends its cascode current on Gm. A sag of 120 uV per nA needs about 12% more Gm, 0.13 uW more than the power target leaves, or about 14 fF less on OUT. OUT's 24 fF is mostly wire across the core (17 fF), so the remaining route is the shorter OUT of the compact channel layout.
