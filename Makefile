@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 LAYOUT := build/layout/core.gds
 CONFIGS := $(filter-out %.limits.toml signoff/core.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typ corners mismatch test unit layout core curve logic datasheet plots packets clean
+.PHONY: all rtl typ corners mismatch test unit layout core curve arrival logic datasheet plots packets clean
 
 all: rtl
 
@@ -35,6 +35,13 @@ curve: rtl $(LAYOUT)
 	$(SIGNOFF) sim signoff/chargecount.toml model --corner tt
 	cp $(MODEL_RUN)/curve.csv doc/curve.csv
 	cp $(MODEL_RUN)/params.txt doc/model_params_tt.txt
+
+# Single charges landing during a dump, at the three corners, for the
+# datasheet; no row reads them, so signoff run leaves the bench out
+arrival:
+	for corner in tt ss_cold ff_hot; do \
+		$(SIGNOFF) sim signoff/chargecount.toml event_arrival --corner $$corner || exit 1; \
+	done
 
 # Logic benches around the model, then the controller's flow
 logic:

@@ -39,40 +39,46 @@ The calibration runs on a 10 MHz clock after reset: auto-zero from the start (C_
 
 ![core layout](doc/core_layout.png)
 
-The core is one Magic cell of 128.15 x 80.53 um (10320 um2, the area that run D below reports), drawn by layout/core.tcl (`make core`, which also writes the picture above). Cint and Creset are one common-centroid array of four 50 fF units with dummies; C_AZ, Chold and the loop capacitor sit beside it. signoff/core.toml checks it: DRC clean, LVS matched against circuits/core.spice, and the core_residual row (net input current of the core alone 20 to 60 us after hold) at every corner on the capacitance-only extraction.
+The core is one Magic cell of 142.10 x 102.32 um (14540 um2, the area that run E below reports), drawn by layout/core.tcl (`make layout` draws it and writes the picture above, `make core` also signs it off). Cint and Creset are one common-centroid array of four 50 fF units with dummies; C_AZ, Chold and the loop capacitor sit beside it. The four halves of the input pair are drawn in common centroid, and the recycling mirrors sit in one row under them. signoff/core.toml checks it: DRC clean, LVS matched against circuits/core.spice, and the core_residual row (net input current of the core alone 20 to 60 us after hold) at every corner on the capacitance-only extraction.
 
-The extraction puts 0 fF between OUT and N and 0.031 fF between OUT and G (doc/notes/layout-hold-coupling.md). At hold OUT falls from its write level to VREF, 0.29 V at ss_cold and 4 nA in run C below, so the coupling moves G by 9.0 uV, which is 1.2 pA of copier current (4 nA x 9.0 uV / 30.4 mV of n·UT, from run C's darkres bench): about 7% of the 16.6 pA residual there. This is a hand estimate from the extracted capacitance and run C's figures; the residual itself is simulated with the extracted core.
+The extraction puts 0 fF between OUT and N and 0.031 fF between OUT and G (doc/notes/layout-hold-coupling.md). At hold OUT falls from its write level to VREF, 0.29 V at ss_cold and 4 nA in run E below, so the coupling moves G by 3.0 uV on the 3 pF Chold, which is 0.4 pA of copier current (4 nA x 3.0 uV / 30.4 mV of n·UT, from run E's darkres bench): about 5% of the 7.6 pA residual there. This is a hand estimate from the extracted capacitance and run E's figures; the residual itself is simulated with the extracted core.
 
 ## Results
 
 The datasheet (doc/datasheet.md) gives the channel's pins, operating conditions, calibration sequence and electrical table as a user guide, with its curves and the noise estimate. The figures below and there come from these runs:
 
-- Run C is `signoff run signoff/chargecount.toml` on 2026-12-21 (11:01 to 12:14 UTC), on commit a314a5a. The commits after it change the Makefile, .ci/run, signoff/pending and the documents, gather the model and its controller into one module for the model's and logic's testbenches, and let the model bench's line fits share one procedure; CI on commit 9d4e7cb printed the same figures. Run C ended in SIGNOFF PASS: the lock, all 24 specification items and the three planted faults passed (the pulse fault failed model_agreement by 22.5 to 24.8% at the three corners, as it should).
-- Run D is `signoff run signoff/core.toml` right after it on the same commit. It ended in SIGNOFF PASS (12:14 to 12:15 UTC, 29 s): DRC clean, LVS matched, capacitance-only extraction, core_residual at the three corners and the planted fault (Creset's bottom plate on IN, caught by LVS).
+- Run E is the CI run, `bash .ci/run` in a fresh clone of commit efbec79 with an empty HOME, on 2026-12-21 from 18:06 to 18:38 UTC on 8 cores. Its 182 tcltest cases passed, `signoff run signoff/core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, core_residual at the three corners, and the planted Creset fault caught by LVS), and `signoff run signoff/chargecount.toml` ended in SIGNOFF PASS: all 24 specification items and the four planted faults passed, with the lock N/A because CI has no lock to compare with. The commits after efbec79 change only the documents, the datasheet's plots and the Makefile's `arrival` target.
+- The single-charge figures come from `make arrival` on the same circuits (see below), because no row reads that bench and signoff run leaves it out.
 
-Every bench that includes the core (frames, lossless, startup, darkres, the model's packet, core_write and record benches) simulates the core from its extracted layout inside the transistor channel; the other blocks are schematics, which is why signoff's own record marks these figures as schematic ones. The loop benches (ctia_loop, write_loop), event_path and the model's noise bench use the CTIA and reset network schematics with the wire loads read from the core's extraction, because their AC loop break sits on a node inside the core. ss_cold is ss, 1.08 V, 0 C with worst-case passives; ff_hot is ff, 1.32 V, 70 C with best-case passives. The mismatch column gives the range over the configuration's fixed-seed samples at tt: 4 for the dark residual (locked), 4 for the event path.
+Every bench that includes the core (frames, lossless, startup, darkres, the model's packet, core_write and record benches) simulates the core from its extracted layout inside the transistor channel; the other blocks are schematics, which is why signoff's own record marks these figures as schematic ones. The loop benches (ctia_loop, write_loop), event_path and the model's noise bench use the CTIA and reset network schematics with the wire loads read from the core's extraction, because their AC loop break sits on a node inside the core. ss_cold is ss, 1.08 V, 0 C with worst-case passives; ff_hot is ff, 1.32 V, 70 C with best-case passives. The mismatch column gives the range over the configuration's four fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Mismatch (tt) | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| lossless: charge per event over 2 to 5 nA against 0.5 to 2 nA | at most 1% | 0.629% | 0.630% | 0.712% | | extracted core | lossless |
-| counting: frame count at 2 nA | at most 1 count | 0.056 | 0.242 | 0.607 | | extracted core | lossless |
-| frame_counts: worst of 0.5, 2, 5 nA frames with packets | at most 1 count | 0.42 (6, 24 and 66 counts against 6.00, 24.42 and 65.58) | | | | extracted core | frames |
-| power: both rails over the 5 nA frame | at most 1.5 uW | 1.21 uW | | | | extracted core | frames |
-| dark_residual, 1 ms after hold, at 0.5 / 4 nA | at most 120 pA (stretch 40) | 3.69 / 20.97 pA | 3.05 / 16.55 pA | 4.41 / 28.69 pA | 19.6 to 25.3 pA at 4 nA | extracted core | darkres |
-| dark_calibration: residual plus 3 sigma of frozen noise, at 0.5 / 4 nA | at most 120 pA (stretch 40) | 13.8 / 95.2 pA | 14.0 / 93.2 pA | 14.1 / 100.6 pA | 93.2 to 103.6 pA at 4 nA | extracted core | darkres |
-| frozen noise, rms, at 0.5 / 4 nA (.noise estimate) | | 3.36 / 24.8 pA | 3.64 / 25.6 pA | 3.24 / 24.0 pA | 24.6 to 26.1 pA | extracted core | darkres |
+| lossless: charge per event over 2 to 5 nA against 0.5 to 2 nA | at most 1% (target 0.45%, stretch) | 0.459% | 0.473% | 0.503% | | extracted core | lossless |
+| counting: frame count at 2 nA | at most 1 count | 0.067 | 0.228 | 0.578 | | extracted core | lossless |
+| frame_counts: worst of the 0.5, 2 and 5 nA records, frames with packets | at most 1 count | 0.061 (6, 23 and 66 counts against 6.00, 22.94 and 66.06) | | | | extracted core | frames |
+| power: both rails over the 5 nA frame | at most 1.5 uW (target 1.45) | 1.356 uW | | | | extracted core | frames |
+| dark_residual, 1 ms after hold, at 0.5 / 4 nA | at most 120 pA (stretch 40) | 1.40 / 8.50 pA | 0.67 / 7.60 pA | 1.57 / 12.13 pA | 7.97 to 9.78 pA at 4 nA | extracted core | darkres |
+| dark_calibration: residual plus 3 sigma of frozen noise, at 0.5 / 4 nA | at most 120 pA (target 85, stretch 40) | 10.15 / 72.59 pA | 9.84 / 71.87 pA | 10.25 / 75.92 pA | 71.76 to 79.15 pA at 4 nA | extracted core | darkres |
+| frozen noise, rms, at 0.5 / 4 nA (.noise estimate) | | 2.92 / 21.36 pA | 3.06 / 21.42 pA | 2.89 / 21.26 pA | 21.26 to 23.12 pA | extracted core | darkres |
 | startup at 0.5 / 4 nA | at most 200 us | 167.25 us | 167.25 us | 167.25 us | | extracted core | startup |
-| net input current in acquisition at 0.5 / 4 nA | | 3.5 / 15.4 pA | 2.8 / 10.9 pA | 4.8 / 21.7 pA | | extracted core | startup |
-| ctia_phase_margin, Creset off IN (on IN) | at least 55 deg | 68.9 (74.8) deg | 69.6 (76.9) deg | 69.9 (74.9) deg | | schematic, extracted wire loads | ctia_loop |
-| write_loop_phase_margin at 0.5 / 4 nA | at least 45 deg | 83.5 / 63.1 deg | 83.4 / 63.8 deg | 83.2 / 62.0 deg | | schematic, extracted wire loads | write_loop |
-| event_pulse, shortest / longest (overload) | 250 to 800 ns | 375 / 651 ns | 423 / 644 ns | 400 / 620 ns | 316 to 381 / 572 to 655 ns | schematic, extracted wire loads | event_path |
-| event_recovery: recovery less the comparator's fall delay | at least 0 ns | 264 ns | 325 ns | 234 ns | 209 to 293 ns | schematic, extracted wire loads | event_path |
-| event_nonoverlap: gap between PHI_D and PHI_A at 0.3 V | at least 2 ns | 7.46 ns | 13.25 ns | 5.13 ns | 6.99 to 9.20 ns | schematic, extracted wire loads | event_path |
-| event_charge: supply charge of comparator and monostable per event at 5 nA | at most 0.15 pC (tt) | 0.072 pC | 0.056 pC | 0.243 pC | 0.073 to 0.074 pC | schematic, extracted wire loads | event_path |
-| event_packet_mismatch: charge per event, slope 2 to 5 nA against 0.5 to 2 nA | at most 1% | 0.52% | 0.51% | 0.56% | 0.46 to 0.57% | schematic, extracted wire loads | event_path |
-| core_residual, core alone, at 0.5 / 4 nA | at most 120 pA | 2.70 / 10.58 pA | 2.72 / 9.34 pA | 2.66 / 7.25 pA | 6.9 to 15.2 pA at 4 nA (20 samples, make mismatch) | extracted core | core_write (signoff/core.toml, run D) |
+| net input current in acquisition at 0.5 / 4 nA | | 1.5 / 7.2 pA | 0.7 / 5.7 pA | 1.7 / 9.4 pA | | extracted core | startup |
+| ctia_phase_margin, Creset off IN (on IN) | at least 55 deg | 65.7 (72.8) deg | 64.9 (74.4) deg | 67.4 (73.3) deg | | schematic, extracted wire loads | ctia_loop |
+| write_loop_phase_margin at 0.5 / 4 nA | at least 45 deg | 79.6 / 58.8 deg | 79.6 / 59.8 deg | 79.5 / 57.9 deg | | schematic, extracted wire loads | write_loop |
+| event_pulse, shortest / longest (overload) | 250 to 800 ns | 376 / 651 ns | 424 / 645 ns | 400 / 620 ns | 312 to 388 / 564 to 669 ns | schematic, extracted wire loads | event_path |
+| event_recovery: recovery less the comparator's fall delay | at least 0 ns | 281 ns | 337 ns | 258 ns | 226 to 292 ns | schematic, extracted wire loads | event_path |
+| event_nonoverlap: gap between PHI_D and PHI_A at 0.3 V | at least 2 ns | 7.48 ns | 13.25 ns | 5.14 ns | 7.62 to 8.38 ns | schematic, extracted wire loads | event_path |
+| event_charge: supply charge of comparator and monostable per event at 5 nA | at most 0.15 pC (tt) | 0.071 pC | 0.055 pC | 0.242 pC | 0.071 to 0.074 pC | schematic, extracted wire loads | event_path |
+| event_packet_mismatch: charge per event, slope 2 to 5 nA against 0.5 to 2 nA | at most 1% | 0.34% | 0.35% | 0.36% | 0.29 to 0.39% | schematic, extracted wire loads | event_path |
+| core_residual, core alone, at 0.5 / 4 nA | at most 120 pA | 1.30 / 6.25 pA | 0.49 / 5.99 pA | 1.42 / 5.24 pA | | extracted core | core_write (signoff/core.toml) |
 
-The charge per event is the channel's own, about 14.5 to 17.6 fC by corner (Creset, VTH - VREF and the switches' injection); its error against 15 fC does not bind before trim, and the rows judge its constancy and the counts against it. The frozen-noise figure is a .noise estimate at the end of the write (ngspice devices are silent in transient), with the detector's shot noise 2qI injected; it is not a simulated noise record. The stretch rows are printed and gate nothing: the dark residual under 40 pA is met by the residual alone and missed by the calibration at 4 nA (93 to 104 pA), which the noise sets, and the model's integral nonlinearity misses 1 count.
+The charge per event is the channel's own, about 14.4 to 17.7 fC by corner (Creset, VTH - VREF and the switches' injection); its error against 15 fC does not bind before trim, and the rows judge its constancy and the counts against it. The frozen-noise figure is a .noise estimate at the end of the write (ngspice devices are silent in transient), with the detector's shot noise 2qI injected; it is not a simulated noise record. The stretch and target rows are printed and gate nothing. The dark calibration meets its 85 pA target at every corner and over mismatch, and misses the 40 pA stretch, which the noise sets. The lossless slope error misses its 0.45% target by 0.01 to 0.05%, and the model's integral nonlinearity misses 1 count at tt and ss_cold (Open items).
+
+Three changes of this revision set these figures. The dark memory's Chold grew from 1 to 3 pF and its loop capacitor from 250 to 500 fF, because the noise that hold freezes on G falls with capacitance and not with transconductance (design note "Frozen noise and the dark memory's capacitors"). The CTIA's input stage became a recycling folded cascode, which raises Gm 1.5 times for 180 nA and takes IN's sag from 190 to 135 uV per nA at tt (design note "Split of IN's sag, and the recycling input stage", which also splits the old sag into the pair's gm, the fold's loss and OUT's 24 fF). The frames record became three records run side by side.
+
+### Charge arriving during a dump
+
+The event_arrival bench drops single charges of 1.35 and 15 fC, each delivered in 35 ns, into single dumps at 2 nA and reads the change of that dump's packet from the charge balance between the crossings around it. It shares the event_path bench's channel (benches/event_channel.inc) and runs as a bench of its own, because the event_path deck runs ten times in CI (corners, mismatch samples, faults) and the single charges would double its length. A charge that lands 140 ns or more before the bottom plate leaves IN moves the packet by less than 0.01 fC, and one that lands as the plate leaves adds about a quarter of itself at tt (+0.34 fC for 1.35 fC, +3.8 fC for 15 fC). The datasheet gives the whole table.
 
 ### Model and logic
 
@@ -80,35 +86,36 @@ The model bench runs at every corner. It simulates the blocks through the corner
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| model_agreement: mean event period at 2 nA, model against transistors | at most 2% | 0.174% (8.0019 against 8.0158 us) | 0.145% (8.7656 against 8.7783 us) | 0.194% (7.2640 against 7.2499 us) | model; transistors with the extracted core | model |
-| inl (stretch): integral nonlinearity over 1000 counts, Poisson packets | at most 1 count | 1.496 counts | 1.502 counts | 1.094 counts | model | model |
+| model_agreement: mean event period at 2 nA, model against transistors | at most 2% | 0.110% (8.0060 against 8.0148 us) | 0.119% (8.7621 against 8.7726 us) | 0.044% (7.2550 against 7.2518 us) | model; transistors with the extracted core | model |
+| inl (stretch): integral nonlinearity over 1000 counts, Poisson packets | at most 1 count | 1.101 counts | 1.019 counts | 0.757 counts | model | model |
 | logic_bench: failures of the self-checking bench around the model | 0 | 0 failures of 70907 checks in both benches | | | model and controller RTL | logic |
 | logic_reset: outputs unknown after power-up and a mid-frame reset | 0 | 0 | | | model and controller RTL | logic |
 | logic_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 78.65 ns (slow) | | | routed controller | flow |
 | logic_hold: worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.124 ns (fast) | | | routed controller | flow |
 | logic_routing: violations after detailed routing | 0 | 0 | | | routed controller | flow |
 
-The model's parameters at each corner, from the same run: a packet of 15.98, 17.51 and 14.52 fC at zero current (tt, ss_cold, ff_hot), growing by 0.022 to 0.023 fC per nA; Cint 105.4, 115.3 and 95.7 fF; IN's sag 190, 185 and 210 uV per nA; the comparator's rise delay at 2 nA 218, 265 and 132 ns; the dump pulse 375, 423 and 400 ns. The routed controller has 234 cells on 14005 um2 of core.
+The model's parameters at each corner, from the same run: a packet of 15.98, 17.49 and 14.48 fC at zero current (tt, ss_cold, ff_hot), growing by 0.0162, 0.0181 and 0.0144 fC per nA; Cint 105.4, 115.3 and 95.6 fF; IN's sag 134.6, 139.9 and 134.7 uV per nA; the comparator's rise delay at 2 nA 217, 265 and 132 ns; the dump pulse 376, 424 and 401 ns. The routed controller has 234 cells on 14005 um2 of core. In run E the planted pulse fault failed model_agreement by 10.5 to 19.5% at the three corners, and the planted recycling-mirror fault (the mirrors drawn with the long channels of a current sink) took the CTIA's margin to 41.7 to 44.9 deg.
 
-`make curve` runs the model bench at tt and copies its curve (doc/curve.csv, generated, naming its run) and parameters (doc/model_params_tt.txt). The curve is the model with its noise on, calibrated at 1 nA of dark current, in 30 logarithmic steps from 10 pA to 5 nA, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke-. The integral nonlinearity is the largest deviation from the least-squares line of counts against the deposited charge, over the frames up to 1000 counts, with the change of the charge held on Cint across each frame credited to its count.
+`make curve` runs the model bench at tt and copies its curve (doc/curve.csv, generated, naming its run) and parameters (doc/model_params_tt.txt). The committed curve is from `make curve` on commit 6f582ce, whose circuits are those of run E, and its parameters are the same as run E's at tt. The curve is the model with its noise on, calibrated at 1 nA of dark current, in 30 logarithmic steps from 10 pA to 5 nA, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke-. The integral nonlinearity is the largest deviation from the least-squares line of counts against the deposited charge, over the frames up to 1000 counts, with the change of the charge held on Cint across each frame credited to its count.
 
-Beyond the configurations' own corners, `make corners` runs each block's shortest bench at the crossings of the ranges (ss, ff, sf and fs at 1.08 V and 0 or 70 C, and the passives against the transistors) and writes doc/crossings.md; `make mismatch` runs 20 fixed-seed samples at tt of the event_path bench and of the core's dark write at 4 nA (sweeps/core_mismatch.toml) and writes doc/mismatch.md. Both files are generated, name their run, are committed as they came out, and keep failures; either target fails when a run gives no figure or misses a row. Both records are of commit 43e180d, whose circuits are those of run C. At the crossings every row was met; the lowest margins are the event pulse at fs, 1.08 V, 70 C (295 ns against at least 250) and the write loop's phase margin with best-case passives at ss (60.9 deg against at least 45), and the core's residual at 4 nA peaks at 21.8 pA (sf, 1.08 V, 70 C). In `make mismatch` (20 samples at tt) the core's residual at 4 nA ranges from 6.9 to 15.2 pA; 19 of the event_path samples ran, with a phase gap of 6.46 to 9.62 ns, a slope error of 0.48 to 0.60%, a pulse of 306 to 442 ns and an overload pulse of 562 to 739 ns, and sample 14 stopped ngspice at 77.55 us (see Open items).
+Beyond the configurations' own corners, `make corners` runs each block's shortest bench at the crossings of the ranges (ss, ff, sf and fs at 1.08 V and 0 or 70 C, and the passives against the transistors) and writes doc/crossings.md; `make mismatch` runs 20 fixed-seed samples at tt of the event_path bench and of the core's dark write at 4 nA (sweeps/core_mismatch.toml) and writes doc/mismatch.md. Both files are generated, name their run, are committed as they came out, and keep failures; either target fails when a run gives no figure or misses a row. Both records are of commit 43e180d, with the plain folded cascode and the 1 pF Chold, and were not rerun for the circuits of run E. At the crossings every row was met there; the lowest margins were the event pulse at fs, 1.08 V, 70 C (295 ns against at least 250) and the write loop's phase margin with best-case passives at ss (60.9 deg against at least 45), and the core's residual at 4 nA peaked at 21.8 pA (sf, 1.08 V, 70 C). In `make mismatch` (20 samples at tt) the core's residual at 4 nA ranged from 6.9 to 15.2 pA; 19 of the event_path samples ran, with a phase gap of 6.46 to 9.62 ns, a slope error of 0.48 to 0.60%, a pulse of 306 to 442 ns and an overload pulse of 562 to 739 ns, and sample 14 stopped ngspice at 77.55 us (see Open items).
 
 ### Run cost
 
-CPU seconds from ngspice's rusage at the end of each deck, one thread each, in run C (eight cores shared by the benches that signoff starts together):
+CPU seconds from ngspice's rusage at the end of each deck, one thread each, in run E (eight cores shared by the benches that signoff starts together):
 
 | Bench | tt | ss_cold | ff_hot | Runs |
 |---|---|---|---|---|
-| frames | 2833 | | | 1 |
-| lossless | 1344 | 1251 | 1467 | 3 |
-| darkres (transient and .noise), 0.5 / 4 nA | 231 / 259 | 234 / 259 | 253 / 295 | 6, and 4 mismatch samples of 262 to 287 |
-| startup, 0.5 / 4 nA | 49 / 53 | 58 / 54 | 54 / 52 | 6 |
-| event_path | 131 | 127 | 143 | 3, and 4 mismatch samples of 138 to 142 |
-| model (six decks; the transistor record is 300 to 329 of it) | 525 | 496 | 559 | 3 |
-| ctia_loop; write_loop | 4; 3 | 4; 2 to 3 | 4; 3 to 4 | 9 |
+| frames, 0.5 / 2 / 5 nA records, side by side | 173 / 466 / 1036 | | | 3 |
+| lossless | 780 | 749 | 826 | 3 |
+| darkres (transient and .noise), 0.5 / 4 nA | 128 / 160 | 137 / 139 | 163 / 169 | 6, and 4 mismatch samples of 144 to 175 |
+| startup, 0.5 / 4 nA | 29 / 34 | 33 / 33 | 31 / 39 | 6 |
+| event_path | 86 | 86 | 87 | 3, and 4 mismatch samples of 74 to 93 |
+| model (six decks) | 338 | 325 | 372 | 3 |
+| ctia_loop; write_loop | 3; 2 | 3; 1.5 to 2 | 4; 2 | 9 |
+| event_arrival (`make arrival`, not in CI) | 244 | 199 | 186 | 3 |
 
-The logic benches take seconds, and the flow took 206 s of wall time on eight cores (142 CPU seconds reported by its steps). The planted faults rerun event_path and the model bench at three corners after the benches, and the frames record sets the wall time before them: it takes 39 to 47 CPU minutes against the plan's 8 (signoff/pending, frames_cpu; attempts in doc/notes/event-run-cost.md). `bash .ci/run` in a fresh clone of commit ab5d72b with an empty HOME took 67 minutes of wall time on 8 cores (12:17 to 13:24 UTC on 2026-12-21), with 218 CPU minutes in ngspice, 33 of them in the planted faults. It printed the same figures as run C and ended in SIGNOFF PASS for the channel (lock N/A, since CI has no lock to compare with) and for the core, with 161 tcltest cases passed and none failed. CI on commit 9d4e7cb, after the review of the change, took 70 minutes (13:29 to 14:39 UTC) and printed the same figures with the same verdicts. The plan's 30 minutes are missed: the frames record alone takes 42 minutes of wall time there, and the model fault's three corners follow it.
+The logic benches take seconds, and the flow took 135 s of wall time on eight cores (86 CPU seconds reported by its steps). The planted faults rerun event_path, the model bench and ctia_loop at three corners after the benches, which took 621 s. Run E took 31.5 minutes of wall time and 137 CPU minutes on 8 cores, against 70 minutes before the frames record was split, and the 5 nA record (17 CPU minutes) sets the floor before the faults. The 30 minutes that the specification aims at are missed by 1.5 minutes (signoff/pending, frames_cpu).
 
 ## Use
 
@@ -137,13 +144,16 @@ The project needs ngspice 45, Icarus Verilog 13, Magic, KLayout, OpenROAD with t
 
 signoff/pending lists, with their reasons:
 
-- the frames record's run cost, 39 CPU minutes against the plan's 8, which holds CI near 50 minutes against the 30 aimed for (doc/notes/event-run-cost.md);
-- the stretch row dark_calibration_stretch (40 pA), missed at 4 nA at every corner (best 93.2 pA at ss_cold), since the frozen noise alone is about 75 pA at 3 sigma;
-- the stretch row inl (1 count), missed by the model at every corner (best 1.094 counts at ff_hot), since the packet grows by about 0.14% per nA of input current and bows the counts by more than a count over the range;
-- sample 14 of `make mismatch`'s event_path samples, where ngspice stops at 77.55 us; three circuit changes each moved the stop to other samples and were dropped (doc/notes/event-mismatch-sample-stop.md).
+- the frames bench's run cost, 28 CPU minutes against the plan's 8, which holds CI at 31.5 minutes against the 30 that the specification aims at (doc/notes/event-run-cost.md);
+- the stretch row dark_calibration_stretch (40 pA), missed at 4 nA at every corner (best 71.87 pA at ss_cold), since 3 sigma of the frozen noise alone is about 64 pA; the 85 pA target is met;
+- the stretch row inl (1 count), missed by the model at tt (1.101 counts) and ss_cold (1.019), and the lossless target of 0.45%, missed at every corner (best 0.459% at tt). Both come from the packet's growth of about 0.1% per nA of input current. A sag of 120 uV per nA needs about 12% more Gm than the 1.45 uW power target leaves, or about 14 fF less on OUT; three attempts are recorded in doc/notes/ctia-sag-split.md;
+- the comparator, monostable, bias and control inverters, which are still schematics with estimated loads, so review findings W2 and W3 stay open until the whole channel is drawn;
+- sample 14 of `make mismatch`'s event_path samples, where ngspice stopped at 77.55 us in the record of commit 43e180d; three circuit changes each moved the stop to other samples and were dropped (doc/notes/event-mismatch-sample-stop.md).
 
 Known and not mended here:
 
 - The monostable's inner nets and the comparator carry no estimated wiring, and the timers' ramps take their capacitance from the detectors' gates, so the pulse, recovery and phase times move once those blocks are drawn. At ff_hot the comparator and monostable draw 71 nA idle and the monostable averages 88 nA at 5 nA input (19 nA at tt, against its 20 nA share); power is specified at tt only (doc/notes/bias-current-budget.md).
-- The model's packet is characterised with full 375 ns dump phases, so it does not follow a dump that ends before the CTIA has taken the packet. The event_pulse row keeps the pulse above 250 ns, and the planted circuit fault relies on exactly this difference.
+- The model's packet is characterised with full 375 ns dump phases, so it does not follow a dump that ends before the CTIA has taken the packet, nor a charge that lands in the last 100 ns of a dump. The event_pulse row keeps the pulse above 250 ns, and the planted pulse fault relies on exactly this difference.
 - The model leaves out the noise below 1 kHz, a slow drift common to the packets of a frame.
+- The frozen-noise estimate integrates the gate's noise from 1 Hz, so the recycling mirrors' flicker noise below 1 kHz (about 100 uV of the 200 uV on G at ff_hot) is counted as frozen, which is the cautious reading.
+- The core has grown to 142 x 102 um with Chold at 3 pF, beside its transistor rows. Drawing the whole channel within 100 x 100 um needs the MIM capacitors over the devices.

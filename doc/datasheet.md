@@ -48,49 +48,66 @@ A calibration runs after RST_N is released, on the controller's clock. It must s
 | Clear | 145 us | 155 us | Cint is emptied while C_AZ keeps its charge (CLR) |
 | Acquire | 155 us | | dumps are enabled and READY rises |
 
-Times count from the first clock edge that sees RST_N high behind the reset synchroniser. With RST_N released 2 us after a 10 us supply ramp, READY rises at 167.25 us at every corner (startup bench, run C). The dark current must flow during the whole calibration, since the copier stores what it sees.
+Times count from the first clock edge that sees RST_N high behind the reset synchroniser. With RST_N released 2 us after a 10 us supply ramp, READY rises at 167.25 us at every corner (startup bench, run E). The dark current must flow during the whole calibration, since the copier stores what it sees.
 
 Frames follow each other without a gap. On each SYNC edge the ending frame's count moves to COUNT and the counter restarts. An EVENT edge that falls in the SYNC cycle is counted in the new frame, and the charge left on Cint at the edge is counted in the next frame, so no charge is lost at a boundary. The counter stops at 1023 and stays there until the frame ends.
 
 ## Electrical characteristics
 
-Every figure below is from run C, `signoff run signoff/chargecount.toml` on 2026-12-21 from 11:01 to 12:14 UTC on commit a314a5a, except the core's residual, which is from run D, `signoff run signoff/core.toml`. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the comparator, monostable and bias as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with the wire loads read from the core's extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
+Every figure below is from run E, the CI run `bash .ci/run` in a fresh clone of commit efbec79 on 2026-12-21 from 18:06 to 18:38 UTC, with `signoff run signoff/chargecount.toml` and `signoff run signoff/core.toml` inside it. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the comparator, monostable and bias as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with the wire loads read from the core's extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Charge per event at 2 nA (2 nA dark) | | 16.04 fC | 17.58 fC | 14.49 fC | extracted core |
-| Slope error of the charge per event, 0.5 to 5 nA | at most 1% | 0.629% | 0.630% | 0.712% | extracted core |
-| Frame count at 2 nA against its events' charge | at most 1 count | 0.056 | 0.242 | 0.607 | extracted core |
-| Frame counts at 0.5, 2 and 5 nA, 200 us frames, packets of 8.4 ke- | at most 1 count | 0.42 | | | extracted core |
-| Power over a 5 nA frame, both rails, logic apart | at most 1.5 uW | 1.21 uW | | | extracted core |
-| Dark residual 1 ms after hold, at 0.5 / 4 nA | at most 120 pA | 3.69 / 20.97 pA | 3.05 / 16.55 pA | 4.41 / 28.69 pA | extracted core |
-| Dark residual plus 3 sigma of frozen noise, at 0.5 / 4 nA | at most 120 pA | 13.8 / 95.2 pA | 14.0 / 93.2 pA | 14.1 / 100.6 pA | extracted core |
+| Charge per event at 2 nA (2 nA dark) | | 16.04 fC | 17.57 fC | 14.50 fC | extracted core |
+| Slope error of the charge per event, 0.5 to 5 nA | at most 1% | 0.459% | 0.473% | 0.503% | extracted core |
+| Frame count at 2 nA against its events' charge | at most 1 count | 0.067 | 0.228 | 0.578 | extracted core |
+| Frame counts at 0.5, 2 and 5 nA, 200 us frames, packets of 8.4 ke- | at most 1 count | 0.061 | | | extracted core |
+| Power over a 5 nA frame, both rails, logic apart | at most 1.5 uW | 1.356 uW | | | extracted core |
+| Dark residual 1 ms after hold, at 0.5 / 4 nA | at most 120 pA | 1.40 / 8.50 pA | 0.67 / 7.60 pA | 1.57 / 12.13 pA | extracted core |
+| Dark residual plus 3 sigma of frozen noise, at 0.5 / 4 nA | at most 120 pA | 10.15 / 72.59 pA | 9.84 / 71.87 pA | 10.25 / 75.92 pA | extracted core |
 | Start-up, 10 us supply ramp to READY | at most 200 us | 167.25 us | 167.25 us | 167.25 us | extracted core |
-| CTIA phase margin | at least 55 deg | 68.9 deg | 69.6 deg | 69.9 deg | schematic, wire loads |
-| Dark-write loop phase margin at 0.5 / 4 nA | at least 45 deg | 83.5 / 63.1 deg | 83.4 / 63.8 deg | 83.2 / 62.0 deg | schematic, wire loads |
-| Dump pulse, shortest / in overload | 250 to 800 ns | 375 / 651 ns | 423 / 644 ns | 400 / 620 ns | schematic, wire loads |
-| Gap between PHI_D and PHI_A | at least 2 ns | 7.46 ns | 13.25 ns | 5.13 ns | schematic, wire loads |
-| Supply charge of comparator and monostable per event | at most 0.15 pC at tt | 0.072 pC | 0.056 pC | 0.243 pC | schematic, wire loads |
-| Core's residual alone at 0.5 / 4 nA (run D) | at most 120 pA | 2.70 / 10.58 pA | 2.72 / 9.34 pA | 2.66 / 7.25 pA | extracted core |
-| Mean event period at 2 nA (1 nA dark), transistors | | 8.0158 us | 8.7783 us | 7.2499 us | extracted core |
-| Mean event period at 2 nA, model | within 2% of the transistors | 8.0019 us (0.174%) | 8.7656 us (0.145%) | 7.2640 us (0.194%) | model |
-| Integral nonlinearity, 3 ms frames, Poisson packets | at most 1 count (stretch) | 1.496 | 1.502 | 1.094 | model |
+| CTIA phase margin | at least 55 deg | 65.7 deg | 64.9 deg | 67.4 deg | schematic, wire loads |
+| Dark-write loop phase margin at 0.5 / 4 nA | at least 45 deg | 79.6 / 58.8 deg | 79.6 / 59.8 deg | 79.5 / 57.9 deg | schematic, wire loads |
+| Dump pulse, shortest / in overload | 250 to 800 ns | 376 / 651 ns | 424 / 645 ns | 400 / 620 ns | schematic, wire loads |
+| Gap between PHI_D and PHI_A | at least 2 ns | 7.48 ns | 13.25 ns | 5.14 ns | schematic, wire loads |
+| Supply charge of comparator and monostable per event | at most 0.15 pC at tt | 0.071 pC | 0.055 pC | 0.242 pC | schematic, wire loads |
+| Core's residual alone at 0.5 / 4 nA | at most 120 pA | 1.30 / 6.25 pA | 0.49 / 5.99 pA | 1.42 / 5.24 pA | extracted core |
+| Mean event period at 2 nA (1 nA dark), transistors | | 8.0148 us | 8.7726 us | 7.2518 us | extracted core |
+| Mean event period at 2 nA, model | within 2% of the transistors | 8.0060 us (0.110%) | 8.7621 us (0.119%) | 7.2550 us (0.044%) | model |
+| Integral nonlinearity, 3 ms frames, Poisson packets | at most 1 count (stretch) | 1.101 | 1.019 | 0.757 | model |
 
-The packet is the channel's own, about 14.5 to 17.6 fC by corner. It is set by Creset, VTH - VREF and the switches' injection, and its error against 15 fC is left to trim. What the rows hold is its constancy with input current and the counts against it.
+The packet is the channel's own, about 14.4 to 17.7 fC by corner. It is set by Creset, VTH - VREF and the switches' injection, and its error against 15 fC is left to trim. What the rows hold is its constancy with input current and the counts against it. It grows by about 0.1% per nA of input current, because IN sags by about 135 uV per nA below its auto-zeroed level while the CTIA's output ramps.
 
 ## Curves
 
 ![Counts per 3 ms frame against input current](datasheet/counts.png)
 
-The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current. It comes from `make curve` on 2026-12-21 at 11:32 UTC (doc/curve.csv, with the parameters in doc/model_params_tt.txt, the same as run C's model bench writes at tt), and its random terms are on. The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (6.6 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
+The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current. It comes from `make curve` on 2026-12-21 at 17:57 UTC (doc/curve.csv, with the parameters in doc/model_params_tt.txt, the same as run E's model bench writes at tt), and its random terms are on. The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (5.8 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
 
 ![Charge per event against input current](datasheet/charge.png)
 
-The points are the transistors' charge per event at 0.5, 2 and 5 nA with 2 nA of dark current (lossless bench, run C). The lines are the model's packet and its growth with input current at each corner, as the model bench finds them from the drawn core dumped by the bench (run C).
+The points are the transistors' charge per event at 0.5, 2 and 5 nA with 2 nA of dark current (lossless bench, run E). The lines are the model's packet and its growth with input current at each corner, as the model bench finds them from the drawn core dumped by the bench (run E).
 
 ![Dark residual at each corner](datasheet/residual.png)
 
-The bars give the net input current 1 ms after hold at each corner and dark current, alone and with 3 sigma of the noise that a calibration freezes (darkres bench, run C).
+The bars give the net input current 1 ms after hold at each corner and dark current, alone and with 3 sigma of the noise that a calibration freezes (darkres bench, run E).
+
+## Charge arriving during a dump
+
+The packet is taken when the bottom plate of Creset leaves IN at the end of PHI_D. A charge that reaches IN shortly before then has not settled, so it changes that dump's packet. The event_arrival bench drops single charges, each delivered in 35 ns, into single dumps at 2 nA, and reads each dump's packet from the charge balance between the crossings around it. 1.35 fC is one 37 keV photon (8.4 ke-), and 15 fC is about one packet.
+
+| Charge, corner | Arrival, ns before the plate leaves, and change of the packet |
+|---|---|
+| 1.35 fC, tt | 340 ns: -0.005 fC; 140 ns: -0.002 fC; 40 ns: +0.081 fC; 0 ns: +0.338 fC |
+| 15 fC, tt | 340 ns: +0.005 fC; 140 ns: -0.006 fC; 40 ns: +1.008 fC; 0 ns: +3.806 fC |
+| 1.35 fC, ss_cold | 388 ns: -0.004 fC; 188 ns: 0.000 fC; 88 ns: +0.009 fC; 48 ns: +0.073 fC |
+| 15 fC, ss_cold | 389 ns: +0.002 fC; 188 ns: -0.009 fC; 88 ns: +0.105 fC; 48 ns: +0.896 fC |
+| 1.35 fC, ff_hot | 364 ns: -0.006 fC; 165 ns: 0.000 fC; 64 ns: +0.019 fC; 24 ns: +0.161 fC |
+| 15 fC, ff_hot | 362 ns: +0.005 fC; 165 ns: +0.002 fC; 65 ns: +0.261 fC; 25 ns: +1.837 fC |
+
+A charge that lands 140 ns or more before the plate leaves moves the packet by less than 0.01 fC. In the last 40 ns the packet takes up to a quarter of the arriving charge, which is then missing from the frame's count. At 5 nA the dumps follow each other every 3 us, so about 1.3% of the photons land in that window.
+
+The table is from `make arrival` on commit ARRIVALCOMMIT (event_arrival bench, the CTIA and reset network as schematics with the event path's estimated loads).
 
 ## Noise
 
@@ -98,9 +115,9 @@ ngspice's devices make no noise in a transient, so every noise figure here is an
 
 | Term | tt | ss_cold | ff_hot | How it is estimated |
 |---|---|---|---|---|
-| Frozen dark-memory noise at 1 nA dark | 6.65 pA rms | 7.06 pA rms | 6.41 pA rms | noise on G at the end of the write, with the detector's shot noise, times the copier's gm (darkres_noise bench) |
-| Frozen dark-memory noise at 4 nA dark | 24.8 pA rms | 25.6 pA rms | 24.0 pA rms | the same, darkres bench |
-| Charge noise of one packet | 30.5 aC rms | 31.7 aC rms | 29.9 aC rms | IN's noise from 1 kHz to 1 GHz on Creset, with Creset's kT/C |
+| Frozen dark-memory noise at 1 nA dark | 5.76 pA rms | 5.93 pA rms | 5.71 pA rms | noise on G at the end of the write, with the detector's shot noise, times the copier's gm (darkres_noise bench) |
+| Frozen dark-memory noise at 4 nA dark | 21.4 pA rms | 21.4 pA rms | 21.3 pA rms | the same, darkres bench |
+| Charge noise of one packet | 35.6 aC rms | 37.3 aC rms | 34.9 aC rms | IN's noise from 1 kHz to 1 GHz on Creset, with Creset's kT/C |
 | Comparator threshold noise | 276 uV rms | 243 uV rms | 376 uV rms | first stage referred to its input, up to 1/(2 pi) of the rise delay's inverse |
 
 Noise below 1 kHz is left out of the packet's estimate. It drifts slowly and is common to the packets of a frame, so it acts as a small gain error of the frame rather than as an error of each packet, and the model does not represent it.
@@ -111,16 +128,17 @@ The frozen noise is a fixed offset for one calibration and changes from one cali
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| dark_calibration_stretch | at most 40 pA | 93.2 pA at 4 nA, ss_cold | 3 sigma of the frozen noise alone is about 75 pA at 4 nA |
-| inl (stretch) | at most 1 count | 1.094 counts at ff_hot | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
+| dark_calibration_stretch | at most 40 pA | 71.87 pA at 4 nA, ss_cold | 3 sigma of the frozen noise alone is about 64 pA at 4 nA |
+| inl (stretch) | at most 1 count | 1.019 counts at ss_cold (0.757 at ff_hot, 1.101 at tt) | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
+| lossless target | at most 0.45% | 0.459% at tt | the same growth of the packet with input current |
 
-Both are stretch rows, which gate nothing. signoff/pending lists them with the project's other open items.
+All three are stretch rows or targets, which gate nothing. signoff/pending lists them with the project's other open items.
 
 ## Layout
 
 ![Core layout](core_layout.png)
 
-The core is one Magic cell of 128.15 x 80.53 um (10320 um2, run D). Cint and Creset form one common-centroid array of four 50 fF units with dummies, and C_AZ, Chold and the loop capacitor sit beside it.
+The core is one Magic cell of 142.10 x 102.32 um (14540 um2, run E). Cint and Creset form one common-centroid array of four 50 fF units with dummies, and C_AZ, the 3 pF Chold and the loop capacitor sit beside it. The input pair's four halves are drawn in common centroid.
 
 ## Model
 

@@ -1,6 +1,6 @@
 # Split of IN's sag, and the recycling input stage
 
-While the input ramps, IN sits below its auto-zeroed level by I·(1 + C_L/Cint)/Gm, and the packet grows with it. Run C's model_packet bench measured 190, 185 and 210 uV per nA at tt, ss_cold and ff_hot, about 1.5 times I/gm of one input device. The split below takes gm of the input device and the OTA's Gm from a DC operating-point deck of the schematic CTIA with the bias block (OUT held at 0.42 V by a source, Gm from a 10 uV step of the gate on N), and C_L from the remainder with Cint of the same run.
+While the input ramps, IN sits below its auto-zeroed level by I·(1 + C_L/Cint)/Gm, and the packet grows with it. Run C's model_packet bench measured 190, 185 and 210 uV per nA at tt, ss_cold and ff_hot, about 1.5 times I/gm of one input device. The split below takes gm of the input device and the OTA's Gm from a DC operating-point deck written for this note and not kept in the project: the schematic CTIA with the bias block, OUT held at 0.42 V by a source, and Gm from a 10 uV step of the gate on N. C_L is the remainder, with Cint of run C.
 
 | Term (plain folded cascode) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -40,7 +40,7 @@ The same split predicts a sag of about 124, 121 and 133 uV per nA at tt, ss_cold
 
 ## Outcome on the extracted core
 
-The extracted core reads Gm = 9.31 uS and 129.4 fF on OUT with IN and N held (DC and AC deck at tt on the extraction of the model bench's run), so C_L is 24 fF beside Cint's 105.4 fF, as before, and the sag follows Gm. The benches below are `signoff sim` runs of one bench at one corner on 2026-12-21, with the core from its extraction. The lossless runs are of commit 1538b51 (Chold 2 pF), the model runs of commit bc4c22f (Chold 3 pF); Chold does not enter the packet.
+A second deck of the same kind, on the extracted core of the model bench's run at tt with IN and N held by sources, reads Gm = 9.31 uS and 129.4 fF on OUT at 0.1 to 1 MHz, so C_L is 24 fF beside Cint's 105.4 fF, as before, and the sag follows Gm. The benches below are `signoff sim` runs of one bench at one corner on 2026-12-21, with the core from its extraction. The lossless runs are of commit 1538b51 (Chold 2 pF), the model runs of commit bc4c22f (Chold 3 pF); Chold does not enter the packet.
 
 | Figure | Limit or target | tt | ss_cold | ff_hot | Before (run C) |
 |---|---|---|---|---|---|
