@@ -38,8 +38,11 @@ XRESET 0 in vref vth phi_d phi_a resetnet
 XCOMP vcomp 0 out vth comp vbne vbpe comparator
 XONE vone 0 comp dump_en phi_d phi_a event vbne vbpe monostable
 
-* loads: detector, the dark memory's open switches on OUT (estimated), and
-* the logic's receiver of EVENT on its own rail
+* loads: detector, the wire loads of the drawn core from its extraction
+* with the dark memory's open switches on OUT, as in ctia_loop, and the
+* logic's receiver of EVENT on its own rail
 CDET in 0 200f
-CHV out 0 5f
+CWIN in 0 25f
+CWOUT out 0 17f
+CWN n 0 8f
 XLOAD event_buffered event vdd 0 sg13g2_buf_1
