@@ -146,7 +146,7 @@ The revision that widens the margins (more capacitance in the dark memory, a rec
    * - W1
      - G follows OUT through the closed write switch, so the OTA's noise reaches G over the OTA's own band and freezes about γ′·(1 + C_IN/C_loop)·kT/C_OUT, and Gm cancels. A recycling stage raises γ′, and at K = 2 the dark calibration at ff_hot and 4 nA would rise from 100.6 to about 115 pA against 120.
      - serious
-     - The frozen noise is lowered by capacitance: Chold 2 pF and a 0.5 pF loop capacitor (five 100 fF units). The recycling stage's extra Gm lifts the write loop's second pole, and the stage was run through the darkres .noise bench before it was adopted.
+     - The frozen noise is lowered by capacitance: Chold 2 pF and a 0.5 pF loop capacitor (five 100 fF units). The recycling stage's extra Gm lifts the write loop's second pole. The darkres .noise bench then showed the stage's rise (17.9 to 23.1 pA rms at ff_hot and 4 nA with Chold at 2 pF, 100 uV of it the mirrors' flicker noise on G), which left 85.5 pA at ff_hot, so Chold went to 3 pF (21.3 pA rms, 75.9 pA).
      - darkres bench: dark_calibration and the stretch row dark_calibration_target (at most 85 pA) at every corner and both dark currents, and over mismatch; write_loop_phase_margin
    * - W2
      - A drawn ramp capacitor is emptied and recharged at each event, about 5.5 fC per event for each femtofarad added to all three ramps, so 20 fF per ramp passes the 0.15 pC event_charge row.

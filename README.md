@@ -47,8 +47,8 @@ The extraction puts 0 fF between OUT and N and 0.031 fF between OUT and G (doc/n
 
 The datasheet (doc/datasheet.md) gives the channel's pins, operating conditions, calibration sequence and electrical table as a user guide, with its curves and the noise estimate. The figures below and there come from these runs:
 
-- Run E is the CI run, `bash .ci/run` in a fresh clone of commit efbec79 with an empty HOME, on 2026-12-21 from 18:06 to 18:38 UTC on 8 cores. Its 182 tcltest cases passed, `signoff run signoff/core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, core_residual at the three corners, and the planted Creset fault caught by LVS), and `signoff run signoff/chargecount.toml` ended in SIGNOFF PASS: all 24 specification items and the four planted faults passed, with the lock N/A because CI has no lock to compare with. The commits after efbec79 change only the documents, the datasheet's plots and the Makefile's `arrival` target.
-- The single-charge figures come from `make arrival` on the same circuits (see below), because no row reads that bench and signoff run leaves it out.
+- Run E is the CI run, `bash .ci/run` in a fresh clone of commit efbec79 with an empty HOME, on 2026-12-21 from 18:06 to 18:38 UTC on 8 cores. Its 182 tcltest cases passed, `signoff run signoff/core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, core_residual at the three corners, and the planted Creset fault caught by LVS), and `signoff run signoff/chargecount.toml` ended in SIGNOFF PASS: all 24 specification items and the four planted faults passed, with the lock N/A because CI has no lock to compare with. The commits after efbec79 change the documents, the datasheet's plots, the Makefile's `arrival` target and the event path's wire loads (run F).
+- Run F is `signoff sim` of the event_path and model benches at the three corners, and `make arrival`, on commit ac514fc from 18:40 to 18:53 UTC. Its only change from run E is that the event path's benches now load IN, OUT and N with the core's extracted wire, as the loop benches do; before, OUT carried 5 fF of estimate only. The event path's rows and the model's figures below are run F's. The single-charge figures come from its `make arrival`, because no row reads that bench and signoff run leaves it out.
 
 Every bench that includes the core (frames, lossless, startup, darkres, the model's packet, core_write and record benches) simulates the core from its extracted layout inside the transistor channel; the other blocks are schematics, which is why signoff's own record marks these figures as schematic ones. The loop benches (ctia_loop, write_loop), event_path and the model's noise bench use the CTIA and reset network schematics with the wire loads read from the core's extraction, because their AC loop break sits on a node inside the core. ss_cold is ss, 1.08 V, 0 C with worst-case passives; ff_hot is ff, 1.32 V, 70 C with best-case passives. The mismatch column gives the range over the configuration's four fixed-seed samples at tt.
 
@@ -65,20 +65,20 @@ Every bench that includes the core (frames, lossless, startup, darkres, the mode
 | net input current in acquisition at 0.5 / 4 nA | | 1.5 / 7.2 pA | 0.7 / 5.7 pA | 1.7 / 9.4 pA | | extracted core | startup |
 | ctia_phase_margin, Creset off IN (on IN) | at least 55 deg | 65.7 (72.8) deg | 64.9 (74.4) deg | 67.4 (73.3) deg | | schematic, extracted wire loads | ctia_loop |
 | write_loop_phase_margin at 0.5 / 4 nA | at least 45 deg | 79.6 / 58.8 deg | 79.6 / 59.8 deg | 79.5 / 57.9 deg | | schematic, extracted wire loads | write_loop |
-| event_pulse, shortest / longest (overload) | 250 to 800 ns | 376 / 651 ns | 424 / 645 ns | 400 / 620 ns | 312 to 388 / 564 to 669 ns | schematic, extracted wire loads | event_path |
-| event_recovery: recovery less the comparator's fall delay | at least 0 ns | 281 ns | 337 ns | 258 ns | 226 to 292 ns | schematic, extracted wire loads | event_path |
-| event_nonoverlap: gap between PHI_D and PHI_A at 0.3 V | at least 2 ns | 7.48 ns | 13.25 ns | 5.14 ns | 7.62 to 8.38 ns | schematic, extracted wire loads | event_path |
-| event_charge: supply charge of comparator and monostable per event at 5 nA | at most 0.15 pC (tt) | 0.071 pC | 0.055 pC | 0.242 pC | 0.071 to 0.074 pC | schematic, extracted wire loads | event_path |
-| event_packet_mismatch: charge per event, slope 2 to 5 nA against 0.5 to 2 nA | at most 1% | 0.34% | 0.35% | 0.36% | 0.29 to 0.39% | schematic, extracted wire loads | event_path |
+| event_pulse, shortest / longest (overload) | 250 to 800 ns | 376 / 651 ns | 424 / 645 ns | 400 / 619 ns | 312 to 388 / 564 to 669 ns | schematic, extracted wire loads | event_path (run F) |
+| event_recovery: recovery less the comparator's fall delay | at least 0 ns | 277 ns | 331 ns | 252 ns | 225 to 288 ns | schematic, extracted wire loads | event_path (run F) |
+| event_nonoverlap: gap between PHI_D and PHI_A at 0.3 V | at least 2 ns | 7.49 ns | 13.28 ns | 5.14 ns | 7.63 to 8.39 ns | schematic, extracted wire loads | event_path (run F) |
+| event_charge: supply charge of comparator and monostable per event at 5 nA | at most 0.15 pC (tt) | 0.072 pC | 0.055 pC | 0.242 pC | 0.071 to 0.074 pC | schematic, extracted wire loads | event_path (run F) |
+| event_packet_mismatch: charge per event, slope 2 to 5 nA against 0.5 to 2 nA | at most 1% | 0.39% | 0.38% | 0.42% | 0.34 to 0.44% | schematic, extracted wire loads | event_path (run F) |
 | core_residual, core alone, at 0.5 / 4 nA | at most 120 pA | 1.30 / 6.25 pA | 0.49 / 5.99 pA | 1.42 / 5.24 pA | | extracted core | core_write (signoff/core.toml) |
 
-The charge per event is the channel's own, about 14.4 to 17.7 fC by corner (Creset, VTH - VREF and the switches' injection); its error against 15 fC does not bind before trim, and the rows judge its constancy and the counts against it. The frozen-noise figure is a .noise estimate at the end of the write (ngspice devices are silent in transient), with the detector's shot noise 2qI injected; it is not a simulated noise record. The stretch and target rows are printed and gate nothing. The dark calibration meets its 85 pA target at every corner and over mismatch, and misses the 40 pA stretch, which the noise sets. The lossless slope error misses its 0.45% target by 0.01 to 0.05%, and the model's integral nonlinearity misses 1 count at tt and ss_cold (Open items).
+The charge per event is the channel's own, about 14.4 to 17.7 fC by corner (Creset, VTH - VREF and the switches' injection); its error against 15 fC does not bind before trim, and the rows judge its constancy and the counts against it. The frozen-noise figure is a .noise estimate at the end of the write (ngspice devices are silent in transient), with the detector's shot noise 2qI injected; it is not a simulated noise record. The stretch and target rows are printed and gate nothing. The dark calibration meets its 85 pA target at every corner and over mismatch, and misses the 40 pA stretch, which the noise sets. The lossless slope error misses its 0.45% target by 0.01 to 0.05%, and the model's integral nonlinearity misses 1 count at tt and ss_cold (Open items). In run E, before the event path's benches took the core's wire loads, the event rows read within 7 ns and 0.06% of run F's, and all passed.
 
 Three changes of this revision set these figures. The dark memory's Chold grew from 1 to 3 pF and its loop capacitor from 250 to 500 fF, because the noise that hold freezes on G falls with capacitance and not with transconductance (design note "Frozen noise and the dark memory's capacitors"). The CTIA's input stage became a recycling folded cascode, which raises Gm 1.5 times for 180 nA and takes IN's sag from 190 to 135 uV per nA at tt (design note "Split of IN's sag, and the recycling input stage", which also splits the old sag into the pair's gm, the fold's loss and OUT's 24 fF). The frames record became three records run side by side.
 
 ### Charge arriving during a dump
 
-The event_arrival bench drops single charges of 1.35 and 15 fC, each delivered in 35 ns, into single dumps at 2 nA and reads the change of that dump's packet from the charge balance between the crossings around it. It shares the event_path bench's channel (benches/event_channel.inc) and runs as a bench of its own, because the event_path deck runs ten times in CI (corners, mismatch samples, faults) and the single charges would double its length. A charge that lands 140 ns or more before the bottom plate leaves IN moves the packet by less than 0.01 fC, and one that lands as the plate leaves adds about a quarter of itself at tt (+0.34 fC for 1.35 fC, +3.8 fC for 15 fC). The datasheet gives the whole table.
+The event_arrival bench drops single charges of 1.35 and 15 fC, each delivered in 35 ns, into single dumps at 2 nA and reads the change of that dump's packet from the charge balance between the crossings around it. It shares the event_path bench's channel (benches/event_channel.inc) and runs as a bench of its own, because the event_path deck runs ten times in CI (corners, mismatch samples, faults) and the single charges would double its length. A charge that lands 140 ns or more before the bottom plate leaves IN moves the packet by less than 0.03 fC, and one that lands as the plate leaves adds about a quarter of itself at tt (+0.31 fC for 1.35 fC, +3.5 fC for 15 fC). The datasheet gives the whole table.
 
 ### Model and logic
 
@@ -86,17 +86,17 @@ The model bench runs at every corner. It simulates the blocks through the corner
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| model_agreement: mean event period at 2 nA, model against transistors | at most 2% | 0.110% (8.0060 against 8.0148 us) | 0.119% (8.7621 against 8.7726 us) | 0.044% (7.2550 against 7.2518 us) | model; transistors with the extracted core | model |
-| inl (stretch): integral nonlinearity over 1000 counts, Poisson packets | at most 1 count | 1.101 counts | 1.019 counts | 0.757 counts | model | model |
+| model_agreement: mean event period at 2 nA, model against transistors | at most 2% | 0.110% (8.0060 against 8.0148 us) | 0.119% (8.7621 against 8.7726 us) | 0.044% (7.2550 against 7.2518 us) | model; transistors with the extracted core | model (run F) |
+| inl (stretch): integral nonlinearity over 1000 counts, Poisson packets | at most 1 count | 1.079 counts | 1.012 counts | 0.346 counts | model | model (run F) |
 | logic_bench: failures of the self-checking bench around the model | 0 | 0 failures of 70907 checks in both benches | | | model and controller RTL | logic |
 | logic_reset: outputs unknown after power-up and a mid-frame reset | 0 | 0 | | | model and controller RTL | logic |
 | logic_setup: worst setup slack, slow and fast, 5% derate | at least 0 ns | 78.65 ns (slow) | | | routed controller | flow |
 | logic_hold: worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.124 ns (fast) | | | routed controller | flow |
 | logic_routing: violations after detailed routing | 0 | 0 | | | routed controller | flow |
 
-The model's parameters at each corner, from the same run: a packet of 15.98, 17.49 and 14.48 fC at zero current (tt, ss_cold, ff_hot), growing by 0.0162, 0.0181 and 0.0144 fC per nA; Cint 105.4, 115.3 and 95.6 fF; IN's sag 134.6, 139.9 and 134.7 uV per nA; the comparator's rise delay at 2 nA 217, 265 and 132 ns; the dump pulse 376, 424 and 401 ns. The routed controller has 234 cells on 14005 um2 of core. In run E the planted pulse fault failed model_agreement by 10.5 to 19.5% at the three corners, and the planted recycling-mirror fault (the mirrors drawn with the long channels of a current sink) took the CTIA's margin to 41.7 to 44.9 deg.
+The model's parameters at each corner, from run F: a packet of 15.98, 17.49 and 14.48 fC at zero current (tt, ss_cold, ff_hot), growing by 0.0162, 0.0181 and 0.0144 fC per nA; Cint 105.4, 115.3 and 95.6 fF; IN's sag 134.6, 139.9 and 134.7 uV per nA; the comparator's rise delay at 2 nA 218, 265 and 132 ns; the dump pulse 376, 424 and 400 ns. The integral nonlinearity moves by tenths of a count with small changes of these timings (at ff_hot 0.757 counts in run E, 0.346 in run F), because a frame's count is an integer and the charge left on Cint at its edges moves with them. The routed controller has 234 cells on 14005 um2 of core. In run E the planted pulse fault failed model_agreement by 10.5 to 19.5% at the three corners, and the planted recycling-mirror fault (the mirrors drawn with the long channels of a current sink) took the CTIA's margin to 41.7 to 44.9 deg.
 
-`make curve` runs the model bench at tt and copies its curve (doc/curve.csv, generated, naming its run) and parameters (doc/model_params_tt.txt). The committed curve is from `make curve` on commit 6f582ce, whose circuits are those of run E, and its parameters are the same as run E's at tt. The curve is the model with its noise on, calibrated at 1 nA of dark current, in 30 logarithmic steps from 10 pA to 5 nA, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke-. The integral nonlinearity is the largest deviation from the least-squares line of counts against the deposited charge, over the frames up to 1000 counts, with the change of the charge held on Cint across each frame credited to its count.
+`make curve` runs the model bench at tt and copies its curve (doc/curve.csv, generated, naming its run) and parameters (doc/model_params_tt.txt). The committed curve and parameters are those of run F's model bench at tt, which is what `make curve` runs and copies. The curve is the model with its noise on, calibrated at 1 nA of dark current, in 30 logarithmic steps from 10 pA to 5 nA, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke-. The integral nonlinearity is the largest deviation from the least-squares line of counts against the deposited charge, over the frames up to 1000 counts, with the change of the charge held on Cint across each frame credited to its count.
 
 Beyond the configurations' own corners, `make corners` runs each block's shortest bench at the crossings of the ranges (ss, ff, sf and fs at 1.08 V and 0 or 70 C, and the passives against the transistors) and writes doc/crossings.md; `make mismatch` runs 20 fixed-seed samples at tt of the event_path bench and of the core's dark write at 4 nA (sweeps/core_mismatch.toml) and writes doc/mismatch.md. Both files are generated, name their run, are committed as they came out, and keep failures; either target fails when a run gives no figure or misses a row. Both records are of commit 43e180d, with the plain folded cascode and the 1 pF Chold, and were not rerun for the circuits of run E. At the crossings every row was met there; the lowest margins were the event pulse at fs, 1.08 V, 70 C (295 ns against at least 250) and the write loop's phase margin with best-case passives at ss (60.9 deg against at least 45), and the core's residual at 4 nA peaked at 21.8 pA (sf, 1.08 V, 70 C). In `make mismatch` (20 samples at tt) the core's residual at 4 nA ranged from 6.9 to 15.2 pA; 19 of the event_path samples ran, with a phase gap of 6.46 to 9.62 ns, a slope error of 0.48 to 0.60%, a pulse of 306 to 442 ns and an overload pulse of 562 to 739 ns, and sample 14 stopped ngspice at 77.55 us (see Open items).
 
@@ -115,7 +115,7 @@ CPU seconds from ngspice's rusage at the end of each deck, one thread each, in r
 | ctia_loop; write_loop | 3; 2 | 3; 1.5 to 2 | 4; 2 | 9 |
 | event_arrival (`make arrival`, not in CI) | 244 | 199 | 186 | 3 |
 
-The logic benches take seconds, and the flow took 135 s of wall time on eight cores (86 CPU seconds reported by its steps). The planted faults rerun event_path, the model bench and ctia_loop at three corners after the benches, which took 621 s. Run E took 31.5 minutes of wall time and 137 CPU minutes on 8 cores, against 70 minutes before the frames record was split, and the 5 nA record (17 CPU minutes) sets the floor before the faults. The 30 minutes that the specification aims at are missed by 1.5 minutes (signoff/pending, frames_cpu).
+With the core's wire loads (run F, nine runs sharing the eight cores) an event_path run took 113 to 126 s, and the model bench 375 to 402 s. The logic benches take seconds, and the flow took 135 s of wall time on eight cores (86 CPU seconds reported by its steps). The planted faults rerun event_path, the model bench and ctia_loop at three corners after the benches, which took 621 s. Run E took 31.5 minutes of wall time and 137 CPU minutes on 8 cores, against 70 minutes before the frames record was split, and the 5 nA record (17 CPU minutes) sets the floor before the faults. The 30 minutes that the specification aims at are missed by 1.5 minutes (signoff/pending, frames_cpu).
 
 ## Use
 
@@ -146,7 +146,7 @@ signoff/pending lists, with their reasons:
 
 - the frames bench's run cost, 28 CPU minutes against the plan's 8, which holds CI at 31.5 minutes against the 30 that the specification aims at (doc/notes/event-run-cost.md);
 - the stretch row dark_calibration_stretch (40 pA), missed at 4 nA at every corner (best 71.87 pA at ss_cold), since 3 sigma of the frozen noise alone is about 64 pA; the 85 pA target is met;
-- the stretch row inl (1 count), missed by the model at tt (1.101 counts) and ss_cold (1.019), and the lossless target of 0.45%, missed at every corner (best 0.459% at tt). Both come from the packet's growth of about 0.1% per nA of input current. A sag of 120 uV per nA needs about 12% more Gm than the 1.45 uW power target leaves, or about 14 fF less on OUT; three attempts are recorded in doc/notes/ctia-sag-split.md;
+- the stretch row inl (1 count), missed by the model at tt (1.079 counts) and ss_cold (1.012), and the lossless target of 0.45%, missed at every corner (best 0.459% at tt). Both come from the packet's growth of about 0.1% per nA of input current. A sag of 120 uV per nA needs about 12% more Gm than the 1.45 uW power target leaves, or about 14 fF less on OUT; three attempts are recorded in doc/notes/ctia-sag-split.md;
 - the comparator, monostable, bias and control inverters, which are still schematics with estimated loads, so review findings W2 and W3 stay open until the whole channel is drawn;
 - sample 14 of `make mismatch`'s event_path samples, where ngspice stopped at 77.55 us in the record of commit 43e180d; three circuit changes each moved the stop to other samples and were dropped (doc/notes/event-mismatch-sample-stop.md).
 

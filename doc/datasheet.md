@@ -54,7 +54,7 @@ Frames follow each other without a gap. On each SYNC edge the ending frame's cou
 
 ## Electrical characteristics
 
-Every figure below is from run E, the CI run `bash .ci/run` in a fresh clone of commit efbec79 on 2026-12-21 from 18:06 to 18:38 UTC, with `signoff run signoff/chargecount.toml` and `signoff run signoff/core.toml` inside it. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the comparator, monostable and bias as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with the wire loads read from the core's extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
+Every figure below is from run E, the CI run `bash .ci/run` in a fresh clone of commit efbec79 on 2026-12-21 from 18:06 to 18:38 UTC, with `signoff run signoff/chargecount.toml` and `signoff run signoff/core.toml` inside it, except the rows marked run F. Run F is `signoff sim` of the event_path and model benches at the three corners on commit ac514fc, after the event path's benches took the core's extracted wire loads; the circuits are those of run E. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the comparator, monostable and bias as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with the wire loads read from the core's extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
@@ -68,13 +68,13 @@ Every figure below is from run E, the CI run `bash .ci/run` in a fresh clone of 
 | Start-up, 10 us supply ramp to READY | at most 200 us | 167.25 us | 167.25 us | 167.25 us | extracted core |
 | CTIA phase margin | at least 55 deg | 65.7 deg | 64.9 deg | 67.4 deg | schematic, wire loads |
 | Dark-write loop phase margin at 0.5 / 4 nA | at least 45 deg | 79.6 / 58.8 deg | 79.6 / 59.8 deg | 79.5 / 57.9 deg | schematic, wire loads |
-| Dump pulse, shortest / in overload | 250 to 800 ns | 376 / 651 ns | 424 / 645 ns | 400 / 620 ns | schematic, wire loads |
-| Gap between PHI_D and PHI_A | at least 2 ns | 7.48 ns | 13.25 ns | 5.14 ns | schematic, wire loads |
-| Supply charge of comparator and monostable per event | at most 0.15 pC at tt | 0.071 pC | 0.055 pC | 0.242 pC | schematic, wire loads |
+| Dump pulse, shortest / in overload (run F) | 250 to 800 ns | 376 / 651 ns | 424 / 645 ns | 400 / 619 ns | schematic, wire loads |
+| Gap between PHI_D and PHI_A (run F) | at least 2 ns | 7.49 ns | 13.28 ns | 5.14 ns | schematic, wire loads |
+| Supply charge of comparator and monostable per event (run F) | at most 0.15 pC at tt | 0.072 pC | 0.055 pC | 0.242 pC | schematic, wire loads |
 | Core's residual alone at 0.5 / 4 nA | at most 120 pA | 1.30 / 6.25 pA | 0.49 / 5.99 pA | 1.42 / 5.24 pA | extracted core |
-| Mean event period at 2 nA (1 nA dark), transistors | | 8.0148 us | 8.7726 us | 7.2518 us | extracted core |
-| Mean event period at 2 nA, model | within 2% of the transistors | 8.0060 us (0.110%) | 8.7621 us (0.119%) | 7.2550 us (0.044%) | model |
-| Integral nonlinearity, 3 ms frames, Poisson packets | at most 1 count (stretch) | 1.101 | 1.019 | 0.757 | model |
+| Mean event period at 2 nA (1 nA dark), transistors (run F) | | 8.0148 us | 8.7726 us | 7.2518 us | extracted core |
+| Mean event period at 2 nA, model (run F) | within 2% of the transistors | 8.0060 us (0.110%) | 8.7621 us (0.119%) | 7.2550 us (0.044%) | model |
+| Integral nonlinearity, 3 ms frames, Poisson packets (run F) | at most 1 count (stretch) | 1.079 | 1.012 | 0.346 | model |
 
 The packet is the channel's own, about 14.4 to 17.7 fC by corner. It is set by Creset, VTH - VREF and the switches' injection, and its error against 15 fC is left to trim. What the rows hold is its constancy with input current and the counts against it. It grows by about 0.1% per nA of input current, because IN sags by about 135 uV per nA below its auto-zeroed level while the CTIA's output ramps.
 
@@ -82,7 +82,7 @@ The packet is the channel's own, about 14.4 to 17.7 fC by corner. It is set by C
 
 ![Counts per 3 ms frame against input current](datasheet/counts.png)
 
-The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current. It comes from `make curve` on 2026-12-21 at 17:57 UTC (doc/curve.csv, with the parameters in doc/model_params_tt.txt, the same as run E's model bench writes at tt), and its random terms are on. The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (5.8 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
+The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current. It comes from run F's model bench at tt on 2026-12-21 at 18:47 UTC, which is what `make curve` runs (doc/curve.csv, with the parameters in doc/model_params_tt.txt), and its random terms are on. The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (5.8 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
 
 ![Charge per event against input current](datasheet/charge.png)
 
@@ -98,16 +98,16 @@ The packet is taken when the bottom plate of Creset leaves IN at the end of PHI_
 
 | Charge, corner | Arrival, ns before the plate leaves, and change of the packet |
 |---|---|
-| 1.35 fC, tt | 340 ns: -0.005 fC; 140 ns: -0.002 fC; 40 ns: +0.081 fC; 0 ns: +0.338 fC |
-| 15 fC, tt | 340 ns: +0.005 fC; 140 ns: -0.006 fC; 40 ns: +1.008 fC; 0 ns: +3.806 fC |
-| 1.35 fC, ss_cold | 388 ns: -0.004 fC; 188 ns: 0.000 fC; 88 ns: +0.009 fC; 48 ns: +0.073 fC |
-| 15 fC, ss_cold | 389 ns: +0.002 fC; 188 ns: -0.009 fC; 88 ns: +0.105 fC; 48 ns: +0.896 fC |
-| 1.35 fC, ff_hot | 364 ns: -0.006 fC; 165 ns: 0.000 fC; 64 ns: +0.019 fC; 24 ns: +0.161 fC |
-| 15 fC, ff_hot | 362 ns: +0.005 fC; 165 ns: +0.002 fC; 65 ns: +0.261 fC; 25 ns: +1.837 fC |
+| 1.35 fC, tt | 339 ns: -0.003 fC; 139 ns: +0.002 fC; 39 ns: +0.120 fC; 0 ns: +0.315 fC |
+| 15 fC, tt | 340 ns: +0.003 fC; 140 ns: +0.028 fC; 39 ns: +1.383 fC; 0 ns: +3.500 fC |
+| 1.35 fC, ss_cold | 388 ns: -0.003 fC; 188 ns: 0.000 fC; 88 ns: +0.029 fC; 48 ns: +0.107 fC |
+| 15 fC, ss_cold | 389 ns: +0.002 fC; 188 ns: +0.008 fC; 88 ns: +0.336 fC; 48 ns: +1.256 fC |
+| 1.35 fC, ff_hot | 364 ns: -0.006 fC; 165 ns: 0.000 fC; 65 ns: +0.051 fC; 25 ns: +0.179 fC |
+| 15 fC, ff_hot | 362 ns: +0.008 fC; 165 ns: +0.021 fC; 65 ns: +0.610 fC; 25 ns: +2.019 fC |
 
-A charge that lands 140 ns or more before the plate leaves moves the packet by less than 0.01 fC. In the last 40 ns the packet takes up to a quarter of the arriving charge, which is then missing from the frame's count. At 5 nA the dumps follow each other every 3 us, so about 1.3% of the photons land in that window.
+A charge that lands 140 ns or more before the plate leaves moves the packet by less than 0.03 fC, 0.2% of the charge. In the last 40 ns the packet takes up to a quarter of the arriving charge, which is then missing from the frame's count. At 5 nA the dumps follow each other every 3 us, so about 1.3% of the photons land in that window.
 
-The table is from `make arrival` on commit ARRIVALCOMMIT (event_arrival bench, the CTIA and reset network as schematics with the event path's estimated loads).
+The table is from `make arrival` in run F (event_arrival bench, the CTIA and reset network as schematics with the core's extracted wire loads).
 
 ## Noise
 
@@ -129,7 +129,7 @@ The frozen noise is a fixed offset for one calibration and changes from one cali
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
 | dark_calibration_stretch | at most 40 pA | 71.87 pA at 4 nA, ss_cold | 3 sigma of the frozen noise alone is about 64 pA at 4 nA |
-| inl (stretch) | at most 1 count | 1.019 counts at ss_cold (0.757 at ff_hot, 1.101 at tt) | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
+| inl (stretch) | at most 1 count | 1.012 counts at ss_cold (0.346 at ff_hot, 1.079 at tt) | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
 | lossless target | at most 0.45% | 0.459% at tt | the same growth of the packet with input current |
 
 All three are stretch rows or targets, which gate nothing. signoff/pending lists them with the project's other open items.

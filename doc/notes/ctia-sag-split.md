@@ -58,3 +58,5 @@ The INL stretch and the 0.45% lossless target are still missed at tt and ss_cold
 3. Mirrors of w=2u and 4u, l=1u: Gm 10.98 uS at tt on the schematic (11% more), with 62.7 degrees of margin, but the mirrors' ratio rises with their width and the CTIA draws 114 nA more, about 0.14 uW, which takes power to about 1.49 uW against the 1.45 uW target. Dropped.
 
 In weak inversion Gm is the stage's whole current over 2nUT, whatever K is, so the recycling stage already spends its cascode current on Gm. A sag of 120 uV per nA needs about 12% more Gm, 0.13 uW more than the power target leaves, or about 14 fF less on OUT. OUT's 24 fF is mostly wire across the core (17 fF), so the remaining route is the shorter OUT of the compact channel layout.
+
+After the event path's benches took the core's extracted wire loads (commit ac514fc, run F in the README), the model bench read an INL of 1.079, 1.012 and 0.346 counts at tt, ss_cold and ff_hot with the same sag and packet growth. The figure moves by tenths of a count with small changes of the timing, because a frame's count is an integer and the charge left on Cint at its edges moves with the timing.
