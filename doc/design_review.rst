@@ -157,7 +157,7 @@ The revision that widens the margins (more capacitance in the dark memory, a rec
      - Extraction adds junction areas and wire to every inner net of the event path, which has already stopped mismatch samples. The event path's charge is measured from its own sources, which a channel cell with one VDD pin would not have.
      - serious
      - Each detector chain makes one fast edge per crossing, all 20 mismatch samples pass with estimated wire and junction areas before extraction, and the comparator and monostable get their own supply pins.
-     - not yet covered (signoff/pending, channel_drawn and mismatch_sample_14)
+     - not yet covered (signoff/pending, channel_drawn and mismatch_sample_6)
    * - W4
      - The margin targets did not add up, and the measured sag of IN (210 uV per nA at ff_hot) is 1.5 times I/gm of the pair, so OUT's load or a Gm loss in the fold was larger than budgeted.
      - moderate

@@ -98,7 +98,7 @@ The model's parameters at each corner, from run F: a packet of 15.98, 17.49 and 
 
 `make curve` runs the model bench at tt and copies its curve (doc/curve.csv, generated, naming its run) and parameters (doc/model_params_tt.txt). The committed curve and parameters are those of run F's model bench at tt, which is what `make curve` runs and copies. The curve is the model with its noise on, calibrated at 1 nA of dark current, in 30 logarithmic steps from 10 pA to 5 nA, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke-. The integral nonlinearity is the largest deviation from the least-squares line of counts against the deposited charge, over the frames up to 1000 counts, with the change of the charge held on Cint across each frame credited to its count.
 
-Beyond the configurations' own corners, `make corners` runs each block's shortest bench at the crossings of the ranges (ss, ff, sf and fs at 1.08 V and 0 or 70 C, and the passives against the transistors) and writes doc/crossings.md; `make mismatch` runs 20 fixed-seed samples at tt of the event_path bench and of the core's dark write at 4 nA (sweeps/core_mismatch.toml) and writes doc/mismatch.md. Both files are generated, name their run, are committed as they came out, and keep failures; either target fails when a run gives no figure or misses a row. Both records are of commit 43e180d, with the plain folded cascode and the 1 pF Chold, and were not rerun for the circuits of run E. At the crossings every row was met there; the lowest margins were the event pulse at fs, 1.08 V, 70 C (295 ns against at least 250) and the write loop's phase margin with best-case passives at ss (60.9 deg against at least 45), and the core's residual at 4 nA peaked at 21.8 pA (sf, 1.08 V, 70 C). In `make mismatch` (20 samples at tt) the core's residual at 4 nA ranged from 6.9 to 15.2 pA; 19 of the event_path samples ran, with a phase gap of 6.46 to 9.62 ns, a slope error of 0.48 to 0.60%, a pulse of 306 to 442 ns and an overload pulse of 562 to 739 ns, and sample 14 stopped ngspice at 77.55 us (see Open items).
+Beyond the configurations' own corners, `make corners` runs each block's shortest bench at the crossings of the ranges (ss, ff, sf and fs at 1.08 V and 0 or 70 C, and the passives against the transistors) and writes doc/crossings.md; `make mismatch` runs 20 fixed-seed samples at tt of the event_path bench and of the core's dark write at 4 nA (sweeps/core_mismatch.toml) and writes doc/mismatch.md. Both files are generated, name their run, are committed as they came out, and keep failures; either target fails when a run gives no figure or misses a row. Both records are of commit c510dcc, whose circuits are those of runs E and F, and ran in a clean clone on 2026-12-21 from 18:53 to 19:04 UTC. At the crossings every row was met; the lowest margins are the event pulse at fs, 1.08 V, 70 C (296 ns against at least 250), the phase gap at ff, 1.08 V, 70 C (4.61 ns against at least 2) and the write loop's phase margin with best-case passives at ss (56.9 deg against at least 45), and the core's residual at 4 nA peaks at 9.8 pA (sf, 1.08 V, 0 C). In `make mismatch` (20 samples at tt) the core's residual at 4 nA ranges from 4.6 to 16.3 pA; 19 of the event_path samples ran, with a phase gap of 6.64 to 8.62 ns, a slope error of 0.34 to 0.44%, a pulse of 307 to 452 ns and an overload pulse of 562 to 753 ns, and sample 6 stopped ngspice at 14.99 us, so `make mismatch` exits 1 (see Open items).
 
 ### Run cost
 
@@ -148,7 +148,7 @@ signoff/pending lists, with their reasons:
 - the stretch row dark_calibration_stretch (40 pA), missed at 4 nA at every corner (best 71.87 pA at ss_cold), since 3 sigma of the frozen noise alone is about 64 pA; the 85 pA target is met;
 - the stretch row inl (1 count), missed by the model at tt (1.079 counts) and ss_cold (1.012), and the lossless target of 0.45%, missed at every corner (best 0.459% at tt). Both come from the packet's growth of about 0.1% per nA of input current. A sag of 120 uV per nA needs about 12% more Gm than the 1.45 uW power target leaves, or about 14 fF less on OUT; three attempts are recorded in doc/notes/ctia-sag-split.md;
 - the comparator, monostable, bias and control inverters, which are still schematics with estimated loads, so review findings W2 and W3 stay open until the whole channel is drawn;
-- sample 14 of `make mismatch`'s event_path samples, where ngspice stopped at 77.55 us in the record of commit 43e180d; three circuit changes each moved the stop to other samples and were dropped (doc/notes/event-mismatch-sample-stop.md).
+- sample 6 of `make mismatch`'s event_path samples, where ngspice stops at 14.99 us. In the record of commit 43e180d sample 14 stopped instead; three circuit changes and then the core's wire loads on the event path each moved the stop to other samples (doc/notes/event-mismatch-sample-stop.md).
 
 Known and not mended here:
 

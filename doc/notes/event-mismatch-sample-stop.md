@@ -14,3 +14,7 @@ Attempts, each a full `make mismatch` (20 samples) unless said otherwise:
 | sample 14 with a 10 ns or 5 ns step limit, or a 13 TOhm shunt on every node, by hand | ran to the end |
 
 None of the three circuit changes removed the failure; each moved it to other samples, so all three were dropped and the design is that of commit 43e180d. In the third, `make corners` on the same commit met every row at the crossings, but the event_path bench's own sample 4 stopped there too. The step limit and the shunt are not taken either, because they would hide the failure rather than mend it. A failure that moves from sample to sample with any change of the draw, and that names the first node of the list, points at a Newton step that finds no solution at one edge of a fast node with almost no charge: the detectors' outputs in the comparator and the monostable. A redesign of those chains with fewer nanosecond edges is the same work that the frames record's run cost needs (event-run-cost.md), and is left for it.
+
+## With the core's wire loads
+
+Once the event path's benches loaded IN, OUT and N with the core's extracted wire (commit ac514fc), sample 14 ran to the end and sample 6 stopped instead, at 14.99 us in the 0.5 nA step, again with ngspice naming ibias. The other 19 samples met every row (doc/mismatch.md). As with the attempts above, a small change of the bench moved the stop to another sample. Sample 6's waveforms were not examined. The revised detector chains that come with drawing the channel are the fix that remains.
