@@ -30,8 +30,9 @@ XMK2 FOLDL DIODER VSS VSS sg13_lv_nmos w=2u l=1u
 
 * NMOS cascodes
 * thick oxide and long: Early voltage about 10 V, sets the DC gain; each
-* carries the recycled 150 nA, five times the width of the 60 nA bias
-* replica's current density, so the fold nodes stay near 0.14 V
+* carries the recycled 150 nA, and 2.5 times the old width for 2.5 times
+* the old 60 nA keeps the bias replica's current density, so the fold
+* nodes stay near 0.14 V
 XMC1 MIRROR VBNC FOLDL VSS sg13_hv_nmos w=5u l=4u
 XMC2 OUT VBNC FOLDR VSS sg13_hv_nmos w=5u l=4u
 
