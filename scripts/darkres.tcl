@@ -51,15 +51,8 @@ proc residual {folder} {
 }
 
 # Return the one record of KEYWORD, which must hold COUNT positive numbers
-proc single_record {records keyword count} {
-    set found [measure::records_of $records $keyword]
-    if {[llength $found] != 1} {
-        error "darkres: [llength $found] '$keyword' records, not one"
-    }
-    set numbers [lindex $found 0]
-    if {[llength $numbers] != $count} {
-        error "darkres: '$keyword' needs $count numbers, not [llength $numbers]"
-    }
+proc positive_record {records keyword count} {
+    set numbers [measure::single_record $records $keyword $count]
     foreach value $numbers {
         if {$value <= 0} {
             error "darkres: '$keyword' holds $value, not a positive number"
@@ -72,12 +65,12 @@ proc single_record {records keyword count} {
 # noise at the end of the write times the copier's transconductance
 proc frozen_noise {folder} {
     set records [measure::read_records [file join $folder noise.txt]]
-    lassign [single_record $records copier 2] current gm
-    set gate [single_record $records gate_rms 1]
+    lassign [positive_record $records copier 2] current gm
+    set gate [positive_record $records gate_rms 1]
 
     # reject a switch whose noise model misses kT/C
-    set check [single_record $records check_rms 1]
-    set ideal [single_record $records check_ktc 1]
+    set check [positive_record $records check_rms 1]
+    set ideal [positive_record $records check_ktc 1]
     set ratio [expr {$check / $ideal}]
     if {$ratio < 0.9 || $ratio > 1.1} {
         error "darkres: kT/C check reads [format %.3f $ratio] of sqrt(kT/C)"
@@ -103,20 +96,11 @@ proc figures {folder} {
     puts "calibration_pa = [format %.2f [expr {(abs($net) + 3 * $sigma) * 1e12}]]"
 }
 
-# Value of an environment variable that signoff sets
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 # Run the noise and transient decks, then print the figures
 proc report {folder} {
     set root [file dirname $::here]
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
+    set header [deck::setting SIGNOFF_HEADER]
+    set netlist [deck::setting SIGNOFF_NETLIST]
     set seconds 0.0
     foreach bench {darkres_noise darkres} {
         set deck [file join $folder $bench.sp]

@@ -7,6 +7,15 @@ namespace eval deck {
     variable ended {}
 }
 
+# Value of an environment variable that signoff sets, failing when unset
+proc deck::setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
 # Read a whole file, failing when it is missing.
 proc deck::read_file {path} {
     if {![file readable $path]} {

@@ -12,36 +12,23 @@ set records {
 }
 set power_record 5na
 
-# Return the one record of KEYWORD, which must hold COUNT numbers
-proc single_record {records keyword count} {
-    set found [measure::records_of $records $keyword]
-    if {[llength $found] != 1} {
-        error "frames: [llength $found] '$keyword' records, not one"
-    }
-    set numbers [lindex $found 0]
-    if {[llength $numbers] != $count} {
-        error "frames: '$keyword' needs $count numbers, not [llength $numbers]"
-    }
-    return $numbers
-}
-
 # Count, packet charge, power and READY time of one record's frame
 proc frame {folder packets} {
     set records [measure::read_records [file join $folder counts.txt]]
-    set supply [single_record $records supply 1]
+    set supply [measure::single_record $records supply 1]
     if {$supply <= 0} {
         error "frames: supply $supply is not positive"
     }
-    set frame [single_record $records frame 12]
+    set frame [measure::single_record $records frame 12]
     lassign $frame start stop
     set count [measure::bus_value [lrange $frame 2 end] $supply]
     set charge [measure::pwl_charge [measure::read_pwl $packets] $start $stop]
 
     # the rails' sources deliver current, so their currents read negative
-    lassign [single_record $records rails 4] vdd ivdd vsw ivsw
+    lassign [measure::single_record $records rails 4] vdd ivdd vsw ivsw
     set power [expr {-($vdd * $ivdd + $vsw * $ivsw)}]
 
-    set ready [single_record $records ready 1]
+    set ready [measure::single_record $records ready 1]
     return [dict create count $count charge $charge power $power ready $ready]
 }
 
@@ -77,22 +64,13 @@ proc figures {records power_label} {
     puts "power_uw = [format %.4f [expr {[dict get $found $power_label power] * 1e6}]]"
 }
 
-# Value of an environment variable that signoff sets
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 # Write one deck a record in its own folder, run them side by side, then
 # print the figures and each record's CPU and wall seconds
 proc report {folder} {
     global records power_record
     set root [file dirname $::here]
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
+    set header [deck::setting SIGNOFF_HEADER]
+    set netlist [deck::setting SIGNOFF_NETLIST]
 
     # compose the decks
     set decks {}

@@ -338,6 +338,19 @@ proc measure::records_of {records keyword} {
     return $found
 }
 
+# Numbers of the one record of KEYWORD, which must hold COUNT of them.
+proc measure::single_record {records keyword count} {
+    set found [records_of $records $keyword]
+    if {[llength $found] != 1} {
+        error "measure: [llength $found] '$keyword' records, not one"
+    }
+    set numbers [lindex $found 0]
+    if {[llength $numbers] != $count} {
+        error "measure: '$keyword' needs $count numbers, not [llength $numbers]"
+    }
+    return $numbers
+}
+
 # Events (rising edges at half the supply) of a waveform between T0 and T1.
 proc measure::events_between {times values supply t0 t1} {
     set found {}

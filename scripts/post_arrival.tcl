@@ -9,15 +9,9 @@ proc event::pulses {times current level} {
     set ends [measure::crossings $times $current $level fall]
     set pulses {}
     foreach start $starts {
-        set end {}
-        foreach candidate $ends {
-            if {$candidate > $start} {
-                set end $candidate
-                break
-            }
-        }
+        set end [first_after $ends $start]
         if {$end eq ""} {
-            error "post_event: an injected charge runs to the end of the record"
+            error "post_arrival: an injected charge runs to the end of the record"
         }
         set width [expr {$end - $start}]
         set charge [integral $times $current [expr {$start - $width}] [expr {$end + $width}]]
@@ -42,12 +36,12 @@ proc event::arrival_changes {dumps falls pulses current reference_start arm} {
         }
     }
     if {[llength $reference] < 3} {
-        error "post_event: fewer than three dumps before the single charges"
+        error "post_arrival: fewer than three dumps before the single charges"
     }
     set period [expr {([lindex $reference end] - [lindex $reference 1]) / ([llength $reference] - 2)}]
     set packet [expr {$current * $period}]
     if {[llength $pulses] == 0} {
-        error "post_event: no single charge was injected"
+        error "post_arrival: no single charge was injected"
     }
 
     set changes {}
@@ -59,7 +53,7 @@ proc event::arrival_changes {dumps falls pulses current reference_start arm} {
             incr index
         }
         if {$index < 0 || [lindex $dumps $index] < $arm} {
-            error "post_event: a single charge lands outside a dump after [format %.4g $arm] s"
+            error "post_arrival: a single charge lands outside a dump after [format %.4g $arm] s"
         }
         set dump [lindex $dumps $index]
         set next {}
@@ -72,14 +66,11 @@ proc event::arrival_changes {dumps falls pulses current reference_start arm} {
             }
         }
         if {$next eq ""} {
-            error "post_event: no crossing after the charge at [format %.4g $start] s"
+            error "post_arrival: no crossing after the charge at [format %.4g $start] s"
         }
-        set leave {}
-        foreach fall $falls {
-            if {$fall > $dump} {
-                set leave $fall
-                break
-            }
+        set leave [first_after $falls $dump]
+        if {$leave eq ""} {
+            error "post_arrival: the dump at [format %.4g $dump] s runs to the end of the record"
         }
         set change [expr {$current * ($next - $dump) + $charge - $count * $packet}]
         lappend changes [dict create charge $charge before [expr {$leave - $end}] change $change packet $packet]

@@ -11,14 +11,22 @@ proc event::widths {times values level} {
     set falls [measure::crossings $times $values $level fall]
     set widths {}
     foreach rise $rises {
-        foreach fall $falls {
-            if {$fall > $rise} {
-                lappend widths [expr {$fall - $rise}]
-                break
-            }
+        set fall [first_after $falls $rise]
+        if {$fall ne ""} {
+            lappend widths [expr {$fall - $rise}]
         }
     }
     return $widths
+}
+
+# First time in the sorted list TIMES after TIME, or nothing.
+proc event::first_after {times time} {
+    foreach t $times {
+        if {$t > $time} {
+            return $t
+        }
+    }
+    return {}
 }
 
 # Value of a waveform at TIME, interpolated between samples.
@@ -56,13 +64,7 @@ proc event::gaps {times one other level} {
             if {$last eq ""} continue
             lappend gaps [expr {$rise - $last}]
         } else {
-            set next {}
-            foreach fall $falls {
-                if {$fall > $rise} {
-                    set next $fall
-                    break
-                }
-            }
+            set next [first_after $falls $rise]
             if {$next eq ""} {
                 error "post_event: the phases overlap from [format %.4g $rise] s to the end"
             }

@@ -1,0 +1,5 @@
+# Wire loads of the event path's benches
+
+The event_path bench simulates the CTIA and reset network as schematics around the comparator and monostable. It loaded OUT with 5 fF of estimate for the dark memory's open switches and carried none of the drawn core's wire, although the README said it did. Its packet slope error therefore read 0.34 to 0.36% where the lossless bench, on the extracted core, read 0.46 to 0.50%. The 17 fF of wire on OUT is most of OUT's load, and OUT's load sets a fifth of IN's sag.
+
+The benches of the event path now share benches/event_channel.inc, which loads IN, OUT and N with 25, 17 and 8 fF read from the core's extraction, as ctia_loop does. In run F (README) the slope error reads 0.38 to 0.42% and every event row is still met, within 7 ns of its figure before the change.
