@@ -48,7 +48,8 @@ The extraction puts 0 fF between OUT and N and 0.031 fF between OUT and G (doc/n
 The datasheet (doc/datasheet.md) gives the channel's pins, operating conditions, calibration sequence and electrical table as a user guide, with its curves and the noise estimate. The figures below and there come from these runs:
 
 - Run E is the CI run, `bash .ci/run` in a fresh clone of commit efbec79 with an empty HOME, on 2026-12-21 from 18:06 to 18:38 UTC on 8 cores. Its 182 tcltest cases passed, `signoff run signoff/core.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, core_residual at the three corners, and the planted Creset fault caught by LVS), and `signoff run signoff/chargecount.toml` ended in SIGNOFF PASS: all 24 specification items and the four planted faults passed, with the lock N/A because CI has no lock to compare with. The commits after efbec79 change the documents, the datasheet's plots, the crossings and mismatch records, the Makefile's `arrival` target, a comment in the CTIA and the event path's wire loads (run F).
-- Run G is `bash .ci/run` in a fresh clone of commit f6d537d with an empty HOME, from 19:32 to 20:18 UTC, after runs E and F. It ended green, with the same verdicts as run E, and every figure in its values.csv equals run E's, or run F's for the event path and the model. The commits after f6d537d change only the documents and signoff/pending.
+- Run G is `bash .ci/run` in a fresh clone of commit f6d537d with an empty HOME, from 19:32 to 20:18 UTC, after runs E and F. It ended green, with the same verdicts as run E, and every figure in its values.csv equals run E's, or run F's for the event path and the model.
+- Run H is `bash .ci/run` in a fresh clone of commit c2e315a with an empty HOME, from 20:26 to 21:02 UTC, after the command benches took one environment reader and one record reader and the event post-scripts one search helper. It ended green with the same verdicts, and its values.csv equals run G's. The commits after c2e315a change only the README and signoff/pending.
 - Run F is `signoff sim` of the event_path and model benches at the three corners, and `make arrival`, on commit ac514fc from 18:40 to 18:53 UTC. Its only change from run E is that the event path's benches now load IN, OUT and N with the core's extracted wire, as the loop benches do; before, OUT carried 5 fF of estimate only. The event path's rows and the model's figures below are run F's. The single-charge figures come from its `make arrival`, because no row reads that bench and signoff run leaves it out.
 
 Every bench that includes the core (frames, lossless, startup, darkres, the model's packet, core_write and record benches) simulates the core from its extracted layout inside the transistor channel; the other blocks are schematics, which is why signoff's own record marks these figures as schematic ones. The loop benches (ctia_loop, write_loop), event_path and the model's noise bench use the CTIA and reset network schematics with the wire loads read from the core's extraction, because their AC loop break sits on a node inside the core. ss_cold is ss, 1.08 V, 0 C with worst-case passives; ff_hot is ff, 1.32 V, 70 C with best-case passives. The mismatch column gives the range over the configuration's four fixed-seed samples at tt.
@@ -116,7 +117,7 @@ CPU seconds from ngspice's rusage at the end of each deck, one thread each, in r
 | ctia_loop; write_loop | 3; 2 | 3; 1.5 to 2 | 4; 2 | 9 |
 | event_arrival (`make arrival`, not in CI) | 244 | 199 | 186 | 3 |
 
-With the core's wire loads (run F, nine runs sharing the eight cores) an event_path run took 113 to 126 s, and the model bench 375 to 402 s. The logic benches take seconds, and the flow took 135 s of wall time on eight cores (86 CPU seconds reported by its steps). The planted faults rerun event_path, the model bench and ctia_loop at three corners after the benches, which took 621 s. Run E took 31.5 minutes of wall time and 137 CPU minutes on 8 cores, against 70 minutes before the frames record was split, and the 5 nA record (17 CPU minutes) sets the floor before the faults. Run G took 45.9 minutes and 214 CPU minutes. The same decks took about 1.5 times run E's CPU seconds there (the 5 nA record 1609 s against 1036 s), with the event path's wire loads as the only change to the benches. The 30 minutes that the specification aims at are missed in both runs (signoff/pending, frames_cpu).
+With the core's wire loads (run F, nine runs sharing the eight cores) an event_path run took 113 to 126 s, and the model bench 375 to 402 s. The logic benches take seconds, and the flow took 135 s of wall time on eight cores (86 CPU seconds reported by its steps). The planted faults rerun event_path, the model bench and ctia_loop at three corners after the benches, which took 621 s. Run E took 31.5 minutes of wall time and 137 CPU minutes on 8 cores, against 70 minutes before the frames record was split, and the 5 nA record (17 CPU minutes) sets the floor before the faults. Run G took 45.9 minutes and 214 CPU minutes, and run H 35.6 minutes and 173 CPU minutes. The same decks took about 1.5 times run E's CPU seconds there (the 5 nA record 1609 s against 1036 s), with the event path's wire loads as the only change to the benches. The 30 minutes that the specification aims at are missed in both runs (signoff/pending, frames_cpu).
 
 ## Use
 
@@ -145,7 +146,7 @@ The project needs ngspice 45, Icarus Verilog 13, Magic, KLayout, OpenROAD with t
 
 signoff/pending lists, with their reasons:
 
-- the frames bench's run cost, 28 CPU minutes against the plan's 8, which holds CI at 31.5 to 46 minutes against the 30 that the specification aims at (doc/notes/event-run-cost.md);
+- the frames bench's run cost, 28 CPU minutes against the plan's 8, which holds CI at 31.5 to 46 minutes (three runs) against the 30 that the specification aims at (doc/notes/event-run-cost.md);
 - the stretch row dark_calibration_stretch (40 pA), missed at 4 nA at every corner (best 71.87 pA at ss_cold), since 3 sigma of the frozen noise alone is about 64 pA; the 85 pA target is met;
 - the stretch row inl (1 count), missed by the model at tt (1.079 counts) and ss_cold (1.012), and the lossless target of 0.45%, missed at every corner (best 0.459% at tt). Both come from the packet's growth of about 0.1% per nA of input current. A sag of 120 uV per nA needs about 12% more Gm than the 1.45 uW power target leaves, or about 14 fF less on OUT; three attempts are recorded in doc/notes/ctia-sag-split.md;
 - the comparator, monostable, bias and control inverters, which are still schematics with estimated loads, so review findings W2 and W3 stay open until the whole channel is drawn;
