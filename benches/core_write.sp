@@ -2,7 +2,7 @@
 
 .include circuits/core.spice
 .include circuits/bias.spice
-.include circuits/channel.spice
+.include circuits/controls.spice
 
 .param idark=4n
 
