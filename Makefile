@@ -75,10 +75,23 @@ $(LAYOUT): layout/core.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	test -s $@
 
+# Bias and control inverters of the channel, drawn as cells of their own;
+# their pictures stay in build
+CELLS := build/layout/bias.gds build/layout/controls.gds
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/cells.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
 layout:
-	rm -f $(LAYOUT)
-	$(MAKE) $(LAYOUT)
+	rm -f $(LAYOUT) $(CELLS)
+	$(MAKE) $(LAYOUT) $(CELLS)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/core_layout.png -r layout/render.py
+	for gds in $(CELLS); do \
+		klayout -zz -rd gds=$$gds -rd png=$${gds%.gds}.png -r layout/render.py || exit 1; \
+	done
 
 # Core layout and its sign-off: DRC, LVS, extraction and extracted benches
 core: layout
