@@ -84,7 +84,7 @@ proc gatevia {name y} {
 proc drainvia {name y} {
     set xn [dict get $draw::device(${name}N) E]
     set xp [dict get $draw::device(${name}P) E]
-    set x [expr {($xn + $xp) / 2.0}]
+    set x [draw::snap [expr {($xn + $xp) / 2.0}]]
     draw::via2 $x $y
     return $x
 }
