@@ -50,11 +50,13 @@ proc deck::header_parameters {text} {
 # Compose a run deck from a bench template. The header and the netlist
 # come first, because ngspice keeps the first definition of a subcircuit.
 # The template's own copy of a parameter that the header sets is dropped,
-# as is its include of the core once the netlist holds the core. A core
-# without a darkmem subcircuit is an extracted, flat one, so probes into
-# its instances take the flat names (xcore.xdark.g becomes xcore.xdark_g).
-# The project's includes are read in, and the logic's image is linked
-# into FOLDER, because ngspice lowers the case of a sim_args path.
+# as is an include whose every subcircuit the netlist already holds. A
+# channel without a core subcircuit, or a core without a darkmem one, is
+# an extracted, flat cell, so probes into its instances take the flat
+# names (xch.xcore.xdark.g becomes xch.xcore_xdark_g). The project's
+# includes are read in, a nested one relative to its own file, and the
+# logic's image is linked into FOLDER, because ngspice lowers the case of
+# a sim_args path.
 proc deck::compose {template header netlist root folder} {
     set header_text [read_file $header]
     set netlist_text [read_file $netlist]
@@ -71,7 +73,12 @@ proc deck::compose {template header netlist root folder} {
 proc deck::body_lines {lines source context} {
     set root [dict get $context root]
     set defined [dict get $context defined]
-    set flat [expr {"core" in $defined && "darkmem" ni $defined}]
+    set flat {}
+    if {"channel" in $defined && "core" ni $defined} {
+        set flat xch
+    } elseif {"core" in $defined && "darkmem" ni $defined} {
+        set flat {x\w*core}
+    }
     set out {}
     foreach line $lines {
         set trimmed [string trim $line]
@@ -83,14 +90,20 @@ proc deck::body_lines {lines source context} {
             continue
         }
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?} $trimmed -> path]} {
-            if {"core" in $defined && [file tail $path] eq "core.spice"} {
-                continue
-            }
             if {[file pathtype $path] ne "absolute"} {
-                set path [file join $root $path]
+                set beside [file join [file dirname $source] $path]
+                if {[file readable $beside]} {
+                    set path $beside
+                } else {
+                    set path [file join $root $path]
+                }
             }
             if {![file readable $path]} {
                 error "deck: $source includes $path, which is missing"
+            }
+            set cells [subcircuits [read_file $path]]
+            if {[llength $cells] > 0 && [llength [lmap cell $cells {if {$cell in $defined} continue; set cell}]] == 0} {
+                continue
             }
             lappend out "* from $path"
             lappend out {*}[body_lines [split [read_file $path] "\n"] $path $context]
@@ -106,20 +119,21 @@ proc deck::body_lines {lines source context} {
             file link -symbolic $link $image
             regsub {sim_args\s*=\s*\[\s*"[^"]+"} $line {sim_args=["./logic.vvp"} line
         }
-        if {$flat} {
-            set line [flat_names $line core]
+        if {$flat ne ""} {
+            set line [flat_names $line $flat]
         }
         lappend out $line
     }
     return $out
 }
 
-# Flatten the probes into the instances of CELL's instance: xcore.xdark.g
-# becomes xcore.xdark_g, as an extracted cell names its inner nets.
-proc deck::flat_names {line cell} {
+# Flatten the probes into the instances of an instance named by the
+# pattern INSTANCE: xcore.xdark.g becomes xcore.xdark_g, as an extracted
+# cell names its inner nets.
+proc deck::flat_names {line instance} {
     set result ""
     set rest $line
-    while {[regexp -nocase -indices {(?:^|\W)(x\w*core\.)((?:x[\w\[\]]*\.)+)} $rest -> instance inner]} {
+    while {[regexp -nocase -indices "(?:^|\\W)(${instance}\\.)((?:x\[\\w\\\[\\\]\]*\\.)+)" $rest -> whole inner]} {
         lassign $inner start stop
         append result [string range $rest 0 [expr {$start - 1}]]
         append result [string map {. _} [string range $rest $start $stop]]

@@ -132,9 +132,13 @@ proc template {} {
 proc deck_root {name netlist} {
     set root [folder $name [list header.spice ".temp 0\n.param vdd=1.08 idark=0.5n\n" netlist.spice $netlist]]
     file mkdir [file join $root circuits] [file join $root build] [file join $root run]
-    foreach file {circuits/core.spice build/logic.vvp} {
-        close [open [file join $root $file] w]
-    }
+    close [open [file join $root build logic.vvp] w]
+    set channel [open [file join $root circuits core.spice] w]
+    puts $channel "* Core\n.include ctia.spice\n.subckt core a b\nXCTIA a b ctia\n.ends core"
+    close $channel
+    set channel [open [file join $root circuits ctia.spice] w]
+    puts $channel "* CTIA\n.subckt ctia a b\nR1 a b 1k\n.ends ctia"
+    close $channel
     set channel [open [file join $root circuits fixture.inc] w]
     puts $channel "* Fixture\nXFIX a b fixture_cell\n.model inner d_cosim simulation=\"ivlng\" sim_args=\[\"\$ROOT/build/logic.vvp\"\]"
     close $channel
@@ -181,6 +185,19 @@ test deck-4 {an extracted core takes flat probe names} -body {
     set text [compose $top]
     list [string match "*v(xcore.xdark_g)*" $text] [string match "*v(xch.xcore.xctia_n)*" $text]
 } -result {1 1}
+
+test deck-8 {an extracted channel takes flat probe names under its instance, and a core beside it is read in with its own includes} -body {
+    set top [deck_root deck8 ".subckt channel a b\nM1 a b a a sg13_lv_nmos\n.ends\n"]
+    set text [compose $top]
+    list [string match "*v(xch.xcore_xctia_n)*" $text] [string match "*v(xcore.xdark.g)*" $text] \
+        [string match "*.subckt core a b*" $text] [string match "*R1 a b 1k*" $text]
+} -result {1 1 1 1}
+
+test deck-9 {a schematic channel keeps every probe and drops the includes it holds} -body {
+    set top [deck_root deck9 ".subckt ctia a b\n.ends\n.subckt darkmem a b\n.ends\n.subckt core a b\n.ends\n.subckt channel a b\nXCORE a b core\n.ends\n"]
+    set text [compose $top]
+    list [string match "*v(xch.xcore.xctia.n)*" $text] [string match "*core.spice*" $text]
+} -result {1 0}
 
 test deck-5 {a missing include fails} -body {
     set top [deck_root deck5 ".subckt ctia a b\n.ends\n"]
