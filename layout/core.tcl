@@ -2,8 +2,11 @@
 
 # Device sizes from circuits/ctia.spice, resetnet.spice and darkmem.spice
 # name   model          w (um, total)  l (um)  fingers drawn
+# The tail is drawn as two 12-finger halves, each finger 1 um as in the
+# schematic.
 set sizes {
-    MT   {sg13_lv_pmos  24    2     24}
+    MT1  {sg13_lv_pmos  12    2     12}
+    MT2  {sg13_lv_pmos  12    2     12}
     MI1A {sg13_hv_pmos  10    0.45  2}
     MI1B {sg13_hv_pmos  10    0.45  2}
     MI2A {sg13_hv_pmos  10    0.45  2}
@@ -58,15 +61,17 @@ puts "core: building cell core"
 cellname rename (UNNAMED) core
 load core
 
-# Tracks in each routing channel, from the bottom
-# Row 2 is drawn flipped: its gates drop into channel 1 and its sources and
-# drains rise into channel 2, so OUT needs one trunk only.
-set tracks {0 5 1 11 2 13 3 4}
+# Floorplan, 100 um wide: the OTA in the west under C_AZ and the matched
+# array, the CTIA and reset switches in a column east of C_AZ, and the
+# dark memory under Chold in the east. Rows and channels run the whole
+# width, numbered from the bottom.
+set tracks {0 6 1 11 2 13 3 4 4 3 5 1}
 set rows {
-    1 {MK2 MD2 MK1 MD1}
-    2 {MBA MBD MTD MTA MC1 MC2 MC4 MC3 MM2 MM1 SC1 SC3 SC2 SI SN1 SN3
-       LP2 LP1 LN2 LN1 MLI MLR MTN1 MTN2 MTP1 MTP2}
-    3 {MT MI1A MI2B MI2A MI1B SN2 MK MC MS MD}
+    1 {MK2 MD2 MK1 MD1 SN3 SN1 SC1 SC3 SC2 SI MBA MBD MTD MTA}
+    2 {MC1 MC2 MC4 MC3 MM2 MM1 LP2 LP1 LN2 LN1 MLI MLR MTN1 MTN2 MTP1 MTP2}
+    3 {MI1A MI2B MI2A MI1B SN2 MK MC MS MD}
+    4 {MT1}
+    5 {MT2}
 }
 
 # Rows and channels, bottom up
@@ -96,61 +101,62 @@ proc rowtop {number} {
     return $top
 }
 proc strip {number} { dict get $draw::row($number) strip }
+proc y {number index} { draw::tracky $number $index }
 
 puts "core: placing transistors"
 set top [channel 0 0.0]
 
-# Recycling mirrors under the input pair, each pair alike in orientation
-set yc [rowframe 1 $top]
-draw::place 1 $yc 65.0 0.6 {MK2 MD2}
-draw::place 1 $yc 71.34 0.6 {MK1 MD1}
-draw::tap TAP1 1 psd 64.7 77.0 [strip 1] {68.36}
+# Row 1: recycling mirrors under the input pair; CTIA and reset switches
+# flipped, so their gates drop to the control lines at the foot of the cell
+set yc [rowframe 1 $top 0.45]
+draw::place 1 $yc 16.0 0.6 {MK2 MD2}
+draw::place 1 $yc 22.34 0.6 {MK1 MD1}
+foreach {name x} {
+    SN3 32.0  SN1 33.3  SC1 34.6  SC3 35.9  SC2 37.2  SI 38.5
+    MBA 40.6  MBD 41.9  MTD 43.2  MTA 44.5
+} {
+    draw::mos $name 1 $x $yc 1
+}
+draw::tap TAP1 1 psd 15.7 28.0 [strip 1] {19.36}
+draw::tap SWITCHTAP 1 psd 31.7 39.6 [strip 1] {36.985}
+draw::tap RESETTAP 1 psd 40.3 45.8 [strip 1] {42.955}
 set top [channel 1 [expr {[rowtop 1] + 0.35}]]
 
-# Switches, cascodes, mirror and level shifter, flipped but for the
-# level shifter's loads, whose gates must rise to SW and SWB
+# Row 2: cascodes and PMOS mirror in the west; level shifter and loop
+# switches under Chold, flipped but for the level shifter's loads, whose
+# gates must rise to SW and SWB
 set yc [rowframe 2 $top 0.45]
 foreach {name x} {
-    MBA 8.0  MBD 9.3  MTD 10.6  MTA 11.9
-    MC1 34.31  MC2 43.97
-    MC4 54.84  MC3 57.82  MM2 60.8  MM1 62.9
-    SC1 65.8  SC3 67.0  SC2 68.3  SI 69.6  SN1 79.6  SN3 80.8
-    LN2 96.1  LN1 97.7
-    MLI 99.9  MLR 101.2  MTN1 102.5  MTN2 103.8  MTP1 106.1  MTP2 107.9
+    MC1 0.81  MC2 10.47  MC4 21.34  MC3 24.32  MM2 27.3  MM1 29.4
+    LN2 66.5  LN1 68.1
+    MLI 70.3  MLR 71.6  MTN1 72.9  MTN2 74.2  MTP1 76.5  MTP2 78.3
 } {
     draw::mos $name 2 $x $yc 1
 }
-draw::mos LP2 2 84.0 $yc
-draw::mos LP1 2 91.9 $yc
-draw::tap RESETTAP 2 psd 7.6 13.1 [strip 2] {10.355}
-draw::tap CASCTAP 2 hvpsd 34.0 53.3 [strip 2] {47.0}
-draw::tap MIRRORTAP 2 nsd 54.8 64.9 [strip 2] {62.75}
-draw::tap SWITCHTAP 2 psd 65.5 81.7 [strip 2] {69.385}
-draw::tap DARKTAP 2 psd 99.6 105.0 [strip 2] {99.75}
-draw::tap GATETAP 2 nsd 105.8 109.7 [strip 2] {109.35}
-draw::tap LOADTAP2 2 hvnsd 83.7 86.7 [strip 2] {84.2}
-draw::tap LOADTAP1 2 hvnsd 91.6 94.6 [strip 2] {92.3}
+draw::mos LP2 2 54.4 $yc
+draw::mos LP1 2 62.3 $yc
+draw::tap CASCTAP 2 hvpsd 0.5 19.8 [strip 2] {13.5}
+draw::tap MIRRORTAP 2 nsd 21.3 31.4 [strip 2] {29.25}
+draw::tap DARKTAP 2 psd 70.0 75.4 [strip 2] {70.15}
+draw::tap GATETAP 2 nsd 76.2 80.1 [strip 2] {79.75}
+draw::tap LOADTAP2 2 hvnsd 54.1 57.1 [strip 2] {54.6}
+draw::tap LOADTAP1 2 hvnsd 62.0 65.0 [strip 2] {62.7}
 set top [channel 2 [expr {[rowtop 2] + 0.35}]]
 
-# Tail, input pair, auto-zero switch on N, and the copier with its write
-# switch under the tab of Chold
+# Row 3: input pair in common centroid, VREF N N VREF, with the auto-zero
+# switch on N beside it; the copier and its write switch under Chold
 set yc [rowframe 3 $top]
-draw::mos MT 3 4.0 $yc
-
-# Input pair halves in common centroid, VREF N N VREF; the halves' wells
-# overlap, which keeps the pair as wide as the undivided one
-draw::place 3 $yc 65.0 -0.63 {MI1A MI2B MI2A MI1B}
-draw::mos SN2 3 78.4 $yc 1
-draw::mos MK 3 81.4 $yc
-draw::mos MC 3 84.6 $yc
-draw::mos MS 3 90.0 $yc 1
-draw::mos MD 3 92.2 $yc 1
-draw::tap VDDTAP 3 nsd 3.5 62.5 [strip 3] {3.8}
-draw::tap TAILTAP 3 hvnsd 64.6 75.9 [strip 3] {70.46}
-draw::tap HOLDTAP 3 psd 77.1 88.4 [strip 3] {82.5}
-set outshields {89.63 91.45}
-set inshield 88.65
-draw::tap MSTAP 3 hvpsd 89.3 93.5 [strip 3] $outshields
+draw::place 3 $yc 16.0 -0.63 {MI1A MI2B MI2A MI1B}
+draw::mos SN2 3 29.4 $yc 1
+draw::mos MK 3 51.8 $yc
+draw::mos MC 3 55.0 $yc
+draw::mos MS 3 60.4 $yc 1
+draw::mos MD 3 62.6 $yc 1
+draw::tap TAILTAP 3 hvnsd 15.6 26.9 [strip 3] {21.46}
+draw::tap HOLDTAP 3 psd 47.5 58.8 [strip 3] {52.9}
+set outshields {60.03 61.85}
+set inshield 59.05
+draw::tap MSTAP 3 hvpsd 59.7 63.9 [strip 3] $outshields
 
 # Lead the gates of SN2 and MS away from N and G, and MID's via away from N
 dict set draw::device(SN2) escape 1.2
@@ -159,43 +165,45 @@ dict set draw::device(MS) escape 1.45
 dict set draw::device(MS) drop 0.45
 set top [channel 3 [expr {[rowtop 3] + 0.35}]]
 
+# Rows 4 and 5: the tail in two halves under C_AZ and the array
+set yc [rowframe 4 $top]
+draw::mos MT1 4 0.5 $yc
+draw::tap VDDTAP4 4 nsd 0.35 30.4 [strip 4] {30.2}
+set top [channel 4 [expr {[rowtop 4] + 0.35}]]
+set yc [rowframe 5 $top]
+draw::mos MT2 5 0.5 $yc
+draw::tap VDDTAP5 5 nsd 0.35 29.9 [strip 5] {1.9}
+set top [channel 5 [expr {[rowtop 5] + 0.35}]]
+puts [format "core: transistor rows end at y %.2f" $top]
+
 # Wells: the input pair sits in its own well on TAIL
-draw::rect nwell {*}[draw::extent {MT VDDTAP} 0.31]
+draw::rect nwell {*}[draw::extent {MT1 VDDTAP4 MT2 VDDTAP5} 0.31]
 draw::rect nwell {*}[draw::extent {MI1A MI2B MI2A MI1B TAILTAP} 0.62]
 draw::rect nwell {*}[draw::extent {MC4 MC3 MM2 MM1 MIRRORTAP} 0.31]
 draw::rect nwell {*}[draw::extent {MTP1 MTP2 GATETAP} 0.31]
 draw::rect nwell {*}[draw::extent {LP2 LOADTAP2} 0.62]
 draw::rect nwell {*}[draw::extent {LP1 LOADTAP1} 0.62]
 
-# Capacitor band: rows of the matched array, C_AZ, Chold, loop capacitor
-set ycap [expr {$top + 1.0}]
+puts "core: drawing capacitors"
+
+# Matched array at the top of the west half: dummy rows above and below a
+# main row of dummy, B, A, A, B, dummy; A is Cint, B is Creset
 set plate [expr {$unit + 1.2}]
-set gap 2.0
-set lane 5.2
-set x0 4.0
+set gap 0.6
+set lane 5.1
+set x0 0.86
 set pitch [expr {$plate + $gap}]
-set ybottom $ycap
-set ymain [expr {$ycap + $plate + $lane}]
+set ybottom 40.6
+set ymain [expr {$ybottom + $plate + $lane}]
 set ytop [expr {$ymain + $plate + $lane}]
 set xend [expr {$x0 + 6 * $plate + 5 * $gap}]
-set big [expr {$offset + 1.2}]
-set holdplate [expr {$hold + 1.2}]
-set ybig [expr {$ytop + $plate - $big}]
-set yaz [expr {$ycap + 1.0}]
-set xoffset 61.0
-set xhold 93.0
-set yloop [expr {$ybig + $holdplate + 6.5}]
 proc column {c} { expr {$::x0 + $c * $::pitch} }
-
-puts "core: drawing capacitors"
 
 # Dummy rows, each shorted by a TopVia1 between its first two units
 foreach y [list $ybottom $ytop] {
     draw::mimrow $x0 $y $unit 6 $gap
     draw::topvia [expr {$x0 + $plate + $gap / 2.0}] [expr {$y + $plate / 2.0}] 0
 }
-
-# Main row: dummy, B, A, A, B, dummy; A is Cint, B is Creset
 foreach c {0 1 2 3 4 5} {
     draw::mim [column $c] $ymain $unit
 }
@@ -214,160 +222,214 @@ foreach x [list [expr {$x0 + 0.3}] [expr {$xend - 0.3}]] {
     set ys [list [expr {$ybottom + $plate / 2.0}] $ymid]
     if {$x < $xend / 2} {lappend ys [expr {$ytop + $plate / 2.0}]}
     foreach y $ys { draw::via4 $x $y }
-    draw::vertical $x [lindex $ys 0] [lindex $ys end]
+    draw::vertical $x [lindex $ys 0] [lindex $ys end] VSS
 }
 
 # Cint: tabs south to IN (Metal5) and OUT (TopMetal1)
-# The two Cint units sit side by side, so OUT's strap is short; it keeps
-# 3.5 um from the dummy row and drops east of them to its trunk. IN's strap
-# runs on west to feed the reset switch, so IN has no long trunk below.
+# IN drops from its strap to the top of C_AZ's bottom plate under the
+# dummy row. OUT drops between Cint and the second Creset unit, then runs
+# east under the dummy row to the switch column, clear of N.
 foreach c {2 3} {
     set x [column $c]
     draw::rect m5 [expr {$x + 0.6}] [expr {$ymain - 4.0}] [expr {$x + 2.0}] $ymain
     draw::rect m6 [expr {$x + $plate - 2.44}] [expr {$ymain - 2.48}] [expr {$x + $plate - 0.8}] [expr {$ymain + 0.8}]
 }
-set xout [expr {[column 4] - $gap / 2.0}]
-set xreset 7.2
 set yinstrap [expr {$ymain - 3.6}]
-draw::rect m5 [expr {$xreset - 0.3}] [expr {$ymain - 4.0}] [expr {$xoffset + 0.5}] [expr {$ymain - 3.2}]
-draw::rect m6 [expr {[column 2] + $plate - 2.44}] [expr {$ymain - 2.48}] [expr {$xout + 0.82}] [expr {$ymain - 0.84}]
+draw::rect m5 [expr {[column 2] + 0.6}] [expr {$ymain - 4.0}] [expr {[column 3] + 2.0}] [expr {$ymain - 3.2}]
+set xin 20.0
+set xout [expr {[column 4] - $gap / 2.0}]
+set xdrop 34.1
 set yout [expr {$ymain - 1.66}]
+draw::rect m6 [expr {[column 2] + $plate - 2.44}] [expr {$ymain - 2.48}] [expr {$xout + 0.82}] [expr {$ymain - 0.84}]
 draw::topvia $xout $yout
 
-# Creset: tabs north to BOT (Metal5) and TOP (TopMetal1), which drop
-# west of the first Creset unit to the reset switches
+# Creset: tabs north to BOT (Metal5) and TOP (TopMetal1), which drop east
+# of the array under its end dummy to the reset switches
 set yupper [expr {$ymain + $plate}]
 foreach c {1 4} {
     set x [column $c]
     draw::rect m5 [expr {$x + 0.6}] $yupper [expr {$x + 2.0}] [expr {$yupper + 1.4}]
     draw::rect m6 [expr {$x + $plate - 2.44}] [expr {$yupper - 0.8}] [expr {$x + $plate - 0.8}] [expr {$yupper + 4.24}]
 }
-set xbot [expr {[column 1] - 1.57}]
-set xtopplate [expr {[column 1] - 0.57}]
+set xbot 43.6
+set xtopplate 44.6
 set ybot [expr {$yupper + 1.0}]
 set ytopplate [expr {$yupper + 3.42}]
-draw::rect m5 [expr {$xbot - 0.3}] [expr {$yupper + 0.6}] [expr {[column 4] + 2.0}] [expr {$yupper + 1.4}]
-draw::rect m6 [expr {$xtopplate - 0.82}] [expr {$yupper + 2.6}] [expr {[column 4] + $plate - 0.8}] [expr {$yupper + 4.24}]
+draw::rect m5 [expr {[column 1] + 0.6}] [expr {$yupper + 0.6}] [expr {$xbot + 0.3}] [expr {$yupper + 1.4}]
+draw::rect m6 [expr {[column 1] + $plate - 2.44}] [expr {$yupper + 2.6}] [expr {$xtopplate + 0.82}] [expr {$yupper + 4.24}]
 draw::via4 $xbot $ybot
 draw::topvia $xtopplate $ytopplate
 
-# C_AZ: IN below, N on top with a tab south over the input pair
+# C_AZ: IN below, reaching the west edge; N on top with a tab east onto
+# the pair's gate trunk
+set xoffset 0.8
+set yaz 12.9
+set big [expr {$offset + 1.2}]
 draw::mim $xoffset $yaz $offset
-set xnode 76.0
-draw::rect m6 [expr {$xnode - 0.82}] [expr {$yaz - 2.5}] [expr {$xnode + 0.82}] [expr {$yaz + 0.9}]
-set ynode [expr {$yaz - 1.6}]
+set xnode 28.8
+set ynode [y 3 1]
+draw::rect m6 [expr {$xoffset + $big - 1.2}] [expr {$ynode - 0.82}] [expr {$xnode + 0.82}] [expr {$ynode + 0.82}]
 draw::topvia $xnode $ynode
+draw::rect m4 [expr {$xnode - 0.21}] [expr {$ynode - 0.21}] [expr {$xnode + 0.21}] [expr {$ynode + 0.21}]
+draw::rect m5 0.0 [expr {$yaz + 13.0}] $xoffset [expr {$yaz + 14.0}]
 
-# Chold: VSS below and around, G on top with a tab south
-# A TopMetal1 ring on VSS shields G from C_AZ and the loop capacitor; its
-# Metal5 grows under the ring to meet it. Chold keeps its foot and tab
-# where they were and grows east and north, clear of the rows below.
+# Chold: VSS below and around, G on top with a tab west through a notch
+# in the ring. A TopMetal1 ring on VSS shields G from its neighbours, and
+# the bottom plate shields G from the rows beneath.
+set holdplate [expr {$hold + 1.2}]
+set xhold 50.8
+set ybig 7.8
+set ytab [y 3 2]
+set xtab 48.9
 draw::mim $xhold $ybig $hold
 draw::rect m5 [expr {$xhold - 3.3}] [expr {$ybig - 3.3}] [expr {$xhold + $holdplate + 3.3}] [expr {$ybig + $holdplate + 3.3}]
+box values [draw::snap [expr {$xhold - 2.9}]]um [draw::snap [expr {$ytab - 1.0}]]um ${xhold}um [draw::snap [expr {$ytab + 1.0}]]um
+erase m5
 set inner [list [expr {$xhold + 0.8 - 1.7}] [expr {$ybig + 0.8 - 1.7}] \
     [expr {$xhold + 0.4 + $hold + 1.7}] [expr {$ybig + 0.4 + $hold + 1.7}]]
 lassign $inner left bottom right top
-set xtab [expr {$xhold + 3.82}]
-draw::rect m6 [expr {$left - 1.64}] [expr {$bottom - 1.64}] $left [expr {$top + 1.64}]
-draw::rect m6 $right [expr {$bottom - 1.64}] [expr {$right + 1.64}] [expr {$top + 1.64}]
-draw::rect m6 $left $top $right [expr {$top + 1.64}]
-draw::rect m6 $left [expr {$bottom - 1.64}] [expr {$xtab - 0.82 - 1.64}] $bottom
-draw::rect m6 [expr {$xtab + 0.82 + 1.64}] [expr {$bottom - 1.64}] $right $bottom
+draw::rect m6 [expr {$left - 1.64}] [expr {$bottom - 1.64}] [expr {$right + 1.64}] $bottom
+draw::rect m6 [expr {$left - 1.64}] $top [expr {$right + 1.64}] [expr {$top + 1.64}]
+draw::rect m6 $right $bottom [expr {$right + 1.64}] $top
+draw::rect m6 [expr {$left - 1.64}] $bottom $left [expr {$ytab - 0.82 - 1.64}]
+draw::rect m6 [expr {$left - 1.64}] [expr {$ytab + 0.82 + 1.64}] $left $top
 foreach {x y} [list [expr {$left - 0.82}] [expr {$bottom - 0.82}] [expr {$right + 0.82}] [expr {$top + 0.82}] \
                    [expr {$left - 0.82}] [expr {$top + 0.82}] [expr {$right + 0.82}] [expr {$bottom - 0.82}]] {
     draw::topvia $x $y 0
 }
-set yhold [expr {$ybig - 4.3}]
-draw::rect m6 [expr {$xtab - 0.82}] [expr {$yhold - 0.82}] [expr {$xtab + 0.82}] [expr {$ybig + 0.9}]
-draw::topvia $xtab $yhold
+draw::rect m6 [expr {$xtab - 0.82}] [expr {$ytab - 0.82}] [expr {$xhold + 1.2}] [expr {$ytab + 0.82}]
+draw::topvia $xtab $ytab
+draw::rect m4 [expr {$xtab - 0.21}] [expr {$ytab - 0.21}] [expr {$xtab + 0.21}] [expr {$ytab + 0.21}]
 
-# Loop capacitor: five units on one plate pair above Chold, both plates
-# reached near its middle, away from the tab of Chold
-# The row ends flush with Chold's ring and overhangs C_AZ to the west, so
-# the wider units leave the plates' risers where they were.
-set xtopl 110.5
-set xbotl 112.5
+# Join the array's dummies to the ring of Chold
+draw::rect m5 $xend [expr {$ybottom + 0.5}] [expr {$xhold - 3.3}] [expr {$ybottom + 1.5}]
+
+# Loop capacitor: five units on one plate pair above Chold, flush with its
+# ring; TOPL's tab drops south between the two capacitors
+set xtopl 80.9
+set xbotl 82.9
 set looprow [expr {5 * ($loopunit + 1.2) + 4 * 0.6}]
 set xloop [expr {$xhold + $holdplate + 3.3 - $looprow}]
+set yloop 60.2
 draw::mimrow $xloop $yloop $loopunit 5 0.6
 draw::rect m6 [expr {$xtopl - 0.82}] [expr {$yloop - 2.22}] [expr {$xtopl + 0.82}] [expr {$yloop + 0.9}]
 draw::topvia $xtopl [expr {$yloop - 1.4}]
 
-# Start-up capacitor below the level shifter: SWB on top, VSW below
-set xstart 89.2
+# Start-up capacitor at the foot of the cell below Chold: SWB on top, VSW
+# below
+set xstart 59.6
 set ystart 0.3
 draw::mim $xstart $ystart $startup
 draw::rect m6 [expr {$xstart - 2.5}] [expr {$ystart + 0.8}] [expr {$xstart + 0.9}] [expr {$ystart + 0.8 + 1.64}]
 set yswb [expr {$ystart + 0.8 + 0.82}]
 draw::topvia [expr {$xstart - 1.68}] $yswb
+set xvsw [expr {$xstart + 0.3}]
 set yvsw [expr {$ystart + 0.3}]
-draw::via4 [expr {$xstart + 0.3}] $yvsw
+draw::via4 $xvsw $yvsw
 
 puts "core: wiring"
 
+# Rails along the south edge, VDD below VSS
+set railvdd [y 0 0]
+set railvss [y 0 1]
+draw::wire m3 VDD 0.0 [expr {$railvdd - 0.15}] 100.0 [expr {$railvdd + 0.15}]
+draw::wire m3 VSS 0.0 [expr {$railvss - 0.15}] 100.0 [expr {$railvss + 0.15}]
+
 # Supplies
-set VSS [draw::net VSS {
-    0 0 {MK2.E MD2.E MK1.E MD1.E TAP1.T}
-    1 1 {RESETTAP.T CASCTAP.T SWITCHTAP.T LN2.Ov LN1.Ov DARKTAP.T}
+draw::net VSS {
+    0 1 {MK2.E MD2.E MK1.E MD1.E TAP1.T SWITCHTAP.T RESETTAP.T}
+    1 8 {CASCTAP.T}
+} {{14.1 0 1}}
+draw::net VSS {
+    0 1 {}
+    1 1 {LN2.Ov LN1.Ov DARKTAP.T}
     2 12 {HOLDTAP.T MSTAP.T}
-    2 6 {}
-} {{64.4 0 1} {94.5 1 2}} [list [list 0.5 1 [expr {$ybottom + 1.5}]] [list 94.5 2 [expr {$ybig + 0.3}]]]]
-draw::rect m5 0.1 [expr {$ybottom + 1.0}] [expr {$x0 + 0.1}] [expr {$ybottom + 2.0}]
-set VDD [draw::net VDD {
-    2 12 {VDDTAP.T MT.E MM2.O MM1.O MK.E}
-    1 10 {MIRRORTAP.T GATETAP.T}
-} {53.9}]
-set VSW [draw::net VSW {1 7 {LP2.E LP1.O LOADTAP2.T LOADTAP1.T}} {} [list [list [expr {$xstart + 0.3}] 1 $yvsw]]]
+} {{64.9 0 1 2}}
+draw::net VDD {
+    0 0 {}
+    1 10 {MIRRORTAP.T}
+    2 5 {MM2.O MM1.O}
+    3 2 {VDDTAP4.T}
+    4 2 {MT1.Eu MT2.E VDDTAP5.T}
+} {{31.45}}
+draw::net VDD {
+    0 0 {}
+    1 10 {GATETAP.T}
+    2 12 {MK.E}
+} {{51.5}}
+set VSW [draw::net VSW {1 7 {LP2.E LP1.O LOADTAP2.T LOADTAP1.T}} {} [list [list $xvsw 1 $yvsw]]]
+
+# PHI_D and PHI_A between VSS wires at the foot of the cell
+set PHI_D [draw::net PHI_D {0 2 {MTD.G MBD.G}} {{85.0}}]
+set PHI_A [draw::net PHI_A {0 3 {MTA.G MBA.G}} {{86.0}}]
+draw::wire m3 VSS 40.5 [expr {[y 0 4] - 0.15}] 87.3 [expr {[y 0 4] + 0.15}]
+draw::tie VSS 40.8 $railvss [y 0 4]
+draw::tie VSS 87.0 $railvss [y 0 4]
 
 # OTA
-draw::net FOLDL {0 1 {MK2.O} 2 9 {MC1.E MI1A.O}} {66.1}
-draw::net FOLDR {0 3 {MK1.O} 2 10 {MC2.E MI2A.O}} {72.3}
-draw::net TAIL {2 11 {MT.O MI1A.E MI2B.E MI2A.E MI1B.E TAILTAP.T}}
-draw::net MIRROR {2 6 {MC1.O MC3.O} 1 3 {MM2.G MM1.G}} {60.4}
-draw::net TOPR {2 7 {MC4.E MM2.E}}
-draw::net TOPLC {2 8 {MC3.E MM1.E}}
+draw::net FOLDL {0 2 {MK2.O} 2 6 {MC1.E MI1A.O}} {{17.1}}
+draw::net FOLDR {0 4 {MK1.O} 2 7 {MC2.E MI2A.O}} {{23.3}}
+draw::net TAIL {2 10 {MI1A.E MI2B.E MI2A.E MI1B.E TAILTAP.T} 4 1 {MT1.Ou MT2.O}} {{30.9}}
+draw::net MIRROR {2 2 {MC1.O MC3.O} 1 7 {MM2.G MM1.G}} {{26.8}}
+draw::net TOPR {2 3 {MC4.E MM2.E}}
+draw::net TOPLC {2 4 {MC3.E MM1.E}}
 
 # Diode nodes: each drops straight from its half of the pair to its mirror
-draw::net DIODER {0 2 {MD2.O} 1 0 {MK2.G MD2.G} 2 8 {MI2B.O}} {68.7}
-draw::net DIODEL {0 4 {MD1.O} 1 0 {MK1.G MD1.G} 2 7 {MI1B.O}} {74.9}
-set VBNC [draw::net VBNC {1 2 {MC1.G MC2.G}}]
-set VBPC [draw::net VBPC {1 2 {MC4.G MC3.G}}]
-set VBP [draw::net VBP {3 0 {MT.G}}]
+draw::net DIODER {0 3 {MD2.O} 1 0 {MK2.G MD2.G} 2 8 {MI2B.O}} {{19.75}}
+draw::net DIODEL {0 5 {MD1.O} 1 0 {MK1.G MD1.G} 2 9 {MI1B.O}} {{25.9}}
+set VBNC [draw::net VBNC {1 6 {MC1.G MC2.G}}]
+set VBPC [draw::net VBPC {1 6 {MC4.G MC3.G}}]
+set VBP [draw::net VBP {4 0 {MT1.G} 5 0 {MT2.G}} {{0.35 4 5}}]
 
-# OUT: one trunk at the foot of channel 2, with no other trunk on the
-# track beside it. MC2 and MC4 are folded in two with OUT on the shared
-# middle contact, which halves the drain junction that 5 um would have.
+# OUT: one trunk at the foot of channel 2 with no trunk beside it, from
+# the cascodes to the loop switches, and on to its pin in the south-east
 set OUT [draw::net OUT {
-    2 0 {MC2.O MC4.O SC1.E SN1.E MS.Ev MTN1.E MTN2.E MTP1.E MTP2.E}
-} {} [list [list $xout 2 $yout]]]
+    1 4 {SN1.O SC1.E}
+    2 0 {MC2.O MC4.O MS.Ev MTN1.E MTN2.E MTP1.E MTP2.E}
+} [list [list $xdrop 1 2] {88.0 2}]]
 
-# N: the gates of MI2A and MI2B, SN2 and the tab of C_AZ in one short trunk
+# Cint's OUT drop: down from the array to the foot of the dummy row, then
+# east under the dummy row to the switch column, clear of N
+set yjog [expr {$ybottom + 3.4}]
+draw::vertical $xdrop [y 2 0] $yjog OUT
+draw::rect m4 [expr {$xout - 0.15}] [expr {$yjog - 0.15}] [expr {$xdrop + 0.15}] [expr {$yjog + 0.15}]
+draw::claim m4 OUT [expr {$xout - 0.15}] [expr {$yjog - 0.15}] [expr {$xdrop + 0.15}] [expr {$yjog + 0.15}]
+draw::vertical $xout $yjog $yout OUT
+
+# N: the gates of MI2A and MI2B, SN2 and the tab of C_AZ in one short
+# trunk over VREF
 set N [draw::net N {3 1 {MI2B.G MI2A.G SN2.O}} {} [list [list $xnode 3 $ynode]]]
 
 # Auto-zero and hold-clear switches
 set VREF [draw::net VREF {
-    2 5 {MTA.O MBA.O SC3.O SI.O SN3.O MLR.O}
+    1 0 {SN3.E SC3.O SI.O MBA.O MTA.O}
+    2 5 {MLR.O}
     3 0 {MI1A.G MI1B.G}
-} {63.5}]
-set IN [draw::net IN {2 2 {SC2.O SI.E MC.O MLI.O}} {} [list [list 80.6 2 [expr {$yaz + 0.3}]]]]
-draw::net IN {2 2 {MBD.O}} {} [list [list $xreset 2 $yinstrap]]
-draw::net MID {2 7 {SN1.O SN3.E SN2.Ev}}
-draw::net CMID {2 6 {SC1.O SC3.E SC2.E}}
-set AZ [draw::net AZ {1 4 {SI.G SN1.G SN2.Gl}}]
-set AZ_B [draw::net AZ_B {1 5 {SN3.G}}]
-set CLR [draw::net CLR {1 2 {SC1.G SC2.G}}]
-set CLR_B [draw::net CLR_B {1 3 {SC3.G}}]
+} {{32.0 1 3} {40.2 1 2}}]
+set IN [draw::net IN {
+    1 2 {SC2.O SI.E MBD.O}
+    2 2 {MC.O MLI.O}
+} {{46.6}} [list [list 27.5 1 [expr {$yaz + 0.3}]]]]
+draw::net MID {1 5 {SN3.O SN1.E} 2 11 {SN2.Ev}} {{32.6}}
+draw::net CMID {1 6 {SC1.O SC3.E SC2.E}}
+set AZ [draw::net AZ {0 4 {SI.G SN1.G} 2 12 {SN2.Gl}} {{30.35}}]
+set AZ_B [draw::net AZ_B {0 5 {SN3.G}}]
+set CLR [draw::net CLR {0 2 {SC1.G SC2.G}}]
+set CLR_B [draw::net CLR_B {0 3 {SC3.G}}]
+
+# Cint's IN strap to the top of C_AZ's bottom plate
+draw::via4 $xin $yinstrap
+draw::via4 $xin [expr {$yaz + $big - 0.3}]
+draw::vertical $xin [expr {$yaz + $big - 0.3}] $yinstrap IN
 
 # Reset network
-set TOP [draw::net TOP {2 0 {MTD.E MTA.E}} {} [list [list $xtopplate 2 $ytopplate]]]
-set BOT [draw::net BOT {2 1 {MBA.E MBD.E}} {} [list [list $xbot 2 $ybot]]]
-set VTH [draw::net VTH {2 2 {MTD.O}}]
-set PHI_D [draw::net PHI_D {1 2 {MTD.G MBD.G}}]
-set PHI_A [draw::net PHI_A {1 3 {MTA.G MBA.G}}]
+set TOP [draw::net TOP {1 6 {MTD.E MTA.E}} {} [list [list $xtopplate 1 $ytopplate]]]
+set BOT [draw::net BOT {1 5 {MBA.E MBD.E}} {} [list [list $xbot 1 $ybot]]]
+set VTH [draw::net VTH {1 4 {MTD.O}}]
 
 # Dark memory
-set G [draw::net G {3 2 {MC.G MS.O MD.E MD.O}} {} [list [list $xtab 3 $yhold]]]
-set VBC [draw::net VBC {3 0 {MK.G}}]
+set G [draw::net G {3 2 {MC.G MS.O MD.E MD.O}} {} [list [list $xtab 3 $ytab]]]
+set VBC [draw::net VBC {3 0 {MK.G}} {{50.0}}]
 
 # D: MK's source to the copier's drain on a Metal1 jumper under the row
 set access [dict get $draw::row(3) access]
@@ -386,10 +448,10 @@ draw::net BOTL {2 6 {MLI.E MLR.E}} {} [list [list $xbotl 2 [expr {$yloop + 0.3}]
 # Hold controls one track apart: the channel's minimum inverters drive
 # them, so their load and their coupling to each other set the edge that
 # opens the write switch
-set SLOW [draw::net SLOW {1 2 {MLI.G MTN2.G}}]
-set SLOW_B [draw::net SLOW_B {1 4 {MLR.G MTP2.G}}]
-set SAMPLE [draw::net SAMPLE {1 6 {MTN1.G LN1.G}}]
-set SAMPLE_B [draw::net SAMPLE_B {1 8 {MTP1.G LN2.G}}]
+set SAMPLE [draw::net SAMPLE {1 0 {MTN1.G LN1.G}}]
+set SAMPLE_B [draw::net SAMPLE_B {1 2 {MTP1.G LN2.G}}]
+set SLOW [draw::net SLOW {1 4 {MLI.G MTN2.G}}]
+set SLOW_B [draw::net SLOW_B {1 6 {MLR.G MTP2.G}}]
 
 # Write-switch gates: the level shifter sits right under MS and MD, so SW
 # and SWB stay short, apart and clear of OUT and the control lines. The
@@ -402,46 +464,53 @@ draw::net SWB {2 8 {MD.G LP2.G LP1.Eu LN1.E}} {} [list [list [expr {$xstart - 1.
 # IN's stub; the copier's tap strip and MS's are joined to carry the shield
 set yms [expr {[dict get $draw::device(MS) yc] + 0.15}]
 foreach x $outshields {
-    draw::rect m2 [expr {$x - 0.1}] [expr {[draw::tracky 2 0] - 0.15}] [expr {$x + 0.1}] $yms
+    draw::wire m2 VSS [expr {$x - 0.1}] [expr {[y 2 0] - 0.15}] [expr {$x + 0.1}] $yms
 }
 set ytap [dict get $draw::device(MSTAP) ytap]
-draw::rect m1 88.4 [expr {$ytap - 0.15}] 89.3 [expr {$ytap + 0.15}]
+draw::rect m1 58.8 [expr {$ytap - 0.15}] 59.7 [expr {$ytap + 0.15}]
 draw::via1 $inshield $ytap
-draw::rect m2 [expr {$inshield - 0.1}] [expr {[draw::tracky 2 10] - 0.15}] [expr {$inshield + 0.1}] $yms
+draw::wire m2 VSS [expr {$inshield - 0.1}] [expr {[y 2 10] - 0.15}] [expr {$inshield + 0.1}] $yms
 
 # Keep SW and SWB behind a VSS track from IN under the level shifter
-set y [draw::tracky 2 6]
-draw::rect m3 83.8 [expr {$y - 0.15}] 99.5 [expr {$y + 0.15}]
-
-# Shield N: VREF under its trunk
-set y [draw::tracky 3 0]
-draw::rect m3 63.25 [expr {$y - 0.15}] 79.0 [expr {$y + 0.15}]
+draw::wire m3 VSS 54.2 [expr {[y 2 6] - 0.15}] 69.9 [expr {[y 2 6] + 0.15}]
+draw::tie VSS 64.9 [y 2 6] [y 2 12]
 
 # Shield G on VSS: Metal3 beside its trunk, Metal4 up to Chold's plate
 lassign [lrange $G 2 3] left right
 foreach index {1 3} {
-    set y [draw::tracky 3 $index]
-    draw::rect m3 [expr {$left - 0.5}] [expr {$y - 0.15}] [expr {$xtab + 1.15}] [expr {$y + 0.15}]
+    draw::wire m3 VSS [expr {$left - 0.5}] [expr {[y 3 $index] - 0.15}] [expr {$right + 0.5}] [expr {[y 3 $index] + 0.15}]
 }
-foreach x [list [expr {$xtab - 0.9}] [expr {$xtab + 0.9}]] {
-    foreach index {1 3} { draw::via3 $x [draw::tracky 3 $index] }
-    draw::vertical $x [draw::tracky 3 1] [expr {$ybig - 3.0}]
-    draw::via4 $x [expr {$ybig - 3.0}]
-}
+draw::tie VSS 51.0 [y 3 1] [y 3 3]
+draw::via4 51.0 [y 3 1]
+draw::via4 51.0 [y 3 3]
+draw::tie VSS 64.2 [y 2 12] [y 3 3]
+draw::via3 64.2 [y 3 1]
 
 puts "core: labelling ports"
-foreach {name number} {
-    VDD 2  VSS 0  VSW 1  IN 2  OUT 2  VREF 2  VTH 2  AZ 1  AZ_B 1  CLR 1  CLR_B 1
-    SAMPLE 1  SAMPLE_B 1  SLOW 1  SLOW_B 1  PHI_D 1  PHI_A 1
-    VBP 3  VBPC 1  VBNC 1  VBC 3
+draw::label_port VDD 0.3 $railvdd m3
+draw::label_port VSS 0.3 $railvss m3
+draw::label_port IN 0.1 [expr {$yaz + 13.5}] m5
+foreach {name number x} {
+    VBP 4 0.35  VBNC 1 9.0  VBPC 1 24.2
+    AZ 0 30.35  AZ_B 0 32.4  CLR 0 35.5  CLR_B 0 36.3  VREF 1 40.2  VTH 1 43.86
+    VBC 3 50.0  PHI_D 0 85.0  PHI_A 0 86.0  OUT 2 88.0
 } {
-    draw::pin $name [set $name] $number
+    draw::southpin $name [set $name] $number $x
 }
+
+# Hold controls drop on Metal2 straight on from a gate, which loads them
+# least
+foreach {name device} {SAMPLE MTN1  SAMPLE_B MTP1  SLOW MLI  SLOW_B MTP2} {
+    draw::southpin $name [set $name] 1 [dict get $draw::device($device) G] m2
+}
+draw::rect m4 [expr {$xvsw - 0.15}] 0 [expr {$xvsw + 0.15}] $yvsw
+draw::label_port VSW $xvsw 0.15 m4
 
 # Write the layout
 select top cell
 lassign [box values] left bottom right top
-puts [format "core: cell is %.2f x %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
+puts [format "core: cell is %.2f x %.2f um from (%.2f, %.2f)" \
+    [expr {$right - $left}] [expr {$top - $bottom}] $left $bottom]
 file mkdir build/layout
 gds write build/layout/core.gds
 puts "core: wrote build/layout/core.gds"

@@ -6,6 +6,29 @@ namespace eval draw {
     variable row
     variable channel
     variable track 0.6
+    variable used {}
+}
+
+# Note a wire of a net, and report any wire of another net on the same
+# layer closer than the spacing rule; the kit's deck sees overlapping
+# shapes of two nets as one, so a short would pass DRC and fail LVS
+proc draw::claim {layer net x1 y1 x2 y2 {space 0.21}} {
+    variable used
+    foreach item $used {
+        lassign $item other name a b c d
+        if {$other ne $layer || $name eq $net} continue
+        if {$x1 < $c + $space && $a < $x2 + $space && $y1 < $d + $space && $b < $y2 + $space} {
+            puts [format "draw: %s and %s closer than %.2f um on %s at x %.2f to %.2f, y %.2f to %.2f" \
+                $net $name $space $layer [expr {max($x1, $a)}] [expr {min($x2, $c)}] [expr {max($y1, $b)}] [expr {min($y2, $d)}]]
+        }
+    }
+    lappend used [list $layer $net $x1 $y1 $x2 $y2]
+}
+
+# Metal2 or Metal3 wire of a net, noted
+proc draw::wire {layer net x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    claim $layer $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
 }
 
 # Snap to the 5 nm grid
@@ -59,9 +82,12 @@ proc draw::topvia {x y {stack 1}} {
 }
 
 # Metal4 riser or link
-proc draw::vertical {x y1 y2} {
+proc draw::vertical {x y1 y2 {net ""}} {
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     rect m4 [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    if {$net ne ""} {
+        claim m4 $net [expr {$x - 0.15}] [expr {$y1 - 0.15}] [expr {$x + 0.15}] [expr {$y2 + 0.15}]
+    }
 }
 
 # Place a kit MOSFET by its left edge and the height of its contacts
@@ -202,12 +228,12 @@ proc draw::stub {name terminal number yt} {
                 set ya [expr {$yg + 0.45}]
                 rect m1 [expr {$x - 0.11}] $yg [expr {$x + 0.11}] [expr {$ya + 0.15}]
                 via1 $x $ya
-                rect m2 [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+                wire m2 $name [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
             } elseif {$flip && $number < $rownumber} {
                 set ya [expr {$yg - 0.07}]
                 rect m1 [expr {$x - 0.13}] [expr {$yg - 0.3}] [expr {$x + 0.13}] [expr {$yg + 0.08}]
                 via1 $x $ya
-                rect m2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$ya + 0.15}]
+                wire m2 $name [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$ya + 0.15}]
             } else {
                 error "$name: gate of $part does not reach channel $number"
             }
@@ -224,7 +250,7 @@ proc draw::stub {name terminal number yt} {
             rect m1 [expr {$gate - 0.13}] [expr {$yb - 0.08}] [expr {$gate + 0.13}] $yg
             rect m1 $x [expr {$yb - 0.08}] $gate [expr {$yb + 0.08}]
             via1h $x $ya
-            rect m2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] $ya
+            wire m2 $name [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] $ya
             via2 $x $yt
             lappend xs $x
         }
@@ -233,7 +259,7 @@ proc draw::stub {name terminal number yt} {
             set ya [dict get $info ytap]
             foreach x [dict get $info T] {
                 via1 $x $ya
-                rect m2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$ya + 0.15}]
+                wire m2 $name [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$ya + 0.15}]
                 via2 $x $yt
                 lappend xs $x
             }
@@ -244,7 +270,7 @@ proc draw::stub {name terminal number yt} {
             foreach x [dict get $info [string index $kind 0]] {
                 via1h $x $yc
                 rect m1 [expr {$x - 0.13}] [expr {$yc - 0.3}] [expr {$x + 0.13}] $yc
-                rect m2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] [expr {$yt + 0.15}]
+                wire m2 $name [expr {$x - 0.1}] $yc [expr {$x + 0.1}] [expr {$yt + 0.15}]
                 via2 $x $yt
                 lappend xs $x
             }
@@ -257,7 +283,7 @@ proc draw::stub {name terminal number yt} {
                 set x [expr {$contact + $shift}]
                 via1h $x $yc
                 rect m1 [expr {min($x, $contact) - 0.15}] [expr {$yc - 0.08}] [expr {max($x, $contact) + 0.13}] [expr {$yc + 0.08}]
-                rect m2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] $yc
+                wire m2 $name [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] $yc
                 via2 $x $yt
                 lappend xs $x
             }
@@ -269,7 +295,7 @@ proc draw::stub {name terminal number yt} {
                 foreach x [dict get $info $kind] {
                     rect m1 [expr {$x - 0.11}] [expr {$ya - 0.15}] [expr {$x + 0.11}] $yc
                     via1 $x $ya
-                    rect m2 [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$ya + 0.15}]
+                    wire m2 $name [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$ya + 0.15}]
                     via2 $x $yt
                     lappend xs $x
                 }
@@ -278,7 +304,7 @@ proc draw::stub {name terminal number yt} {
                 foreach x [dict get $info $kind] {
                     rect m1 [expr {$x - 0.11}] $yc [expr {$x + 0.11}] [expr {$ya + 0.15}]
                     via1 $x $ya
-                    rect m2 [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+                    wire m2 $name [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
                     via2 $x $yt
                     lappend xs $x
                 }
@@ -316,7 +342,7 @@ proc draw::net {name entries {links {}} {risers {}}} {
             if {$from == $number} {lappend xs $x}
         }
         set xs [lsort -real $xs]
-        rect m3 [expr {[lindex $xs 0] - 0.25}] [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$yt + 0.15}]
+        wire m3 $name [expr {[lindex $xs 0] - 0.25}] [expr {$yt - 0.15}] [expr {[lindex $xs end] + 0.25}] [expr {$yt + 0.15}]
         lappend trunks $number $yt [lindex $xs 0] [lindex $xs end]
     }
 
@@ -331,7 +357,7 @@ proc draw::net {name entries {links {}} {risers {}}} {
             lappend ys $yt
         }
         set ys [lsort -real $ys]
-        vertical $x [lindex $ys 0] [lindex $ys end]
+        vertical $x [lindex $ys 0] [lindex $ys end] $name
     }
     foreach riser $risers {
         lassign $riser x from ytop
@@ -339,7 +365,7 @@ proc draw::net {name entries {links {}} {risers {}}} {
             if {$number == $from} {set yt [tracky $number $index]}
         }
         via3 $x $yt
-        vertical $x $yt $ytop
+        vertical $x $yt $ytop $name
         via4 $x $ytop
     }
     return $trunks
@@ -380,4 +406,41 @@ proc draw::mimrow {x y size count gap} {
     rect m5 $x $y $right [expr {$y + $plate}]
     rect m6 [expr {$x + 0.8}] [expr {$y + 0.8}] [expr {$right - 0.8}] [expr {$y + $plate - 0.8}]
     return $right
+}
+
+# Port on the south edge: a drop from the net's trunk in a channel, at an
+# x that the trunk reaches, on Metal4 or on Metal2
+proc draw::southpin {name trunks number x {layer m4}} {
+    foreach {channelnumber yt left right} $trunks {
+        if {$channelnumber != $number} continue
+        if {$x < $left - 0.1 || $x > $right + 0.1} {error "$name: pin at $x is off its trunk from $left to $right"}
+        if {$layer eq "m4"} {
+            via3 $x $yt
+            set half 0.15
+        } else {
+            via2 $x $yt
+            set half 0.1
+        }
+        rect $layer [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$yt + 0.15}]
+        claim $layer $name [expr {$x - $half}] 0 [expr {$x + $half}] [expr {$yt + 0.15}]
+        label_port $name $x 0.15 $layer
+        return
+    }
+    error "$name has no trunk in channel $number"
+}
+
+# Label a port on a layer at a point
+proc draw::label_port {name x y layer} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Metal4 tie between two heights of one net, with a Via3 at each
+proc draw::tie {net x y1 y2} {
+    via3 $x $y1
+    via3 $x $y2
+    vertical $x $y1 $y2 $net
 }
