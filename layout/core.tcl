@@ -425,7 +425,7 @@ draw::vertical $xin [expr {$yaz + $big - 0.3}] $yinstrap IN
 # Reset network
 set TOP [draw::net TOP {1 6 {MTD.E MTA.E}} {} [list [list $xtopplate 1 $ytopplate]]]
 set BOT [draw::net BOT {1 5 {MBA.E MBD.E}} {} [list [list $xbot 1 $ybot]]]
-set VTH [draw::net VTH {1 4 {MTD.O}}]
+set VTH [draw::net VTH {1 1 {MTD.O}}]
 
 # Dark memory
 set G [draw::net G {3 2 {MC.G MS.O MD.E MD.O}} {} [list [list $xtab 3 $ytab]]]
