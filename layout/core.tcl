@@ -158,8 +158,9 @@ set outshields {60.03 61.85}
 set inshield 59.05
 draw::tap MSTAP 3 hvpsd 59.7 63.9 [strip 3] $outshields
 
-# Lead the gates of SN2 and MS away from N and G, and MID's via away from N
-dict set draw::device(SN2) escape 1.2
+# Lead the gates of SN2 and MS away from N, C_AZ and G, and MID's via away
+# from N
+dict set draw::device(SN2) escape -1.0
 dict set draw::device(SN2) shift -0.3
 dict set draw::device(MS) escape 1.45
 dict set draw::device(MS) drop 0.45
@@ -238,7 +239,7 @@ set yinstrap [expr {$ymain - 3.6}]
 draw::rect m5 [expr {[column 2] + 0.6}] [expr {$ymain - 4.0}] [expr {[column 3] + 2.0}] [expr {$ymain - 3.2}]
 set xin 20.0
 set xout [expr {[column 4] - $gap / 2.0}]
-set xdrop 34.1
+set xdrop 34.6
 set yout [expr {$ymain - 1.66}]
 draw::rect m6 [expr {[column 2] + $plate - 2.44}] [expr {$ymain - 2.48}] [expr {$xout + 0.82}] [expr {$ymain - 0.84}]
 draw::topvia $xout $yout
@@ -263,7 +264,7 @@ draw::topvia $xtopplate $ytopplate
 # C_AZ: IN below, reaching the west edge; N on top with a tab east onto
 # the pair's gate trunk
 set xoffset 0.8
-set yaz 12.9
+set yaz 12.3
 set big [expr {$offset + 1.2}]
 draw::mim $xoffset $yaz $offset
 set xnode 28.8
@@ -351,7 +352,7 @@ draw::net VDD {
     2 5 {MM2.O MM1.O}
     3 2 {VDDTAP4.T}
     4 2 {MT1.Eu MT2.E VDDTAP5.T}
-} {{31.45}}
+} {{31.4}}
 draw::net VDD {
     0 0 {}
     1 10 {GATETAP.T}
@@ -369,7 +370,7 @@ draw::tie VSS 87.0 $railvss [y 0 4]
 # OTA
 draw::net FOLDL {0 2 {MK2.O} 2 6 {MC1.E MI1A.O}} {{17.1}}
 draw::net FOLDR {0 4 {MK1.O} 2 7 {MC2.E MI2A.O}} {{23.3}}
-draw::net TAIL {2 10 {MI1A.E MI2B.E MI2A.E MI1B.E TAILTAP.T} 4 1 {MT1.Ou MT2.O}} {{30.9}}
+draw::net TAIL {2 10 {MI1A.E MI2B.E MI2A.E MI1B.E TAILTAP.T} 4 1 {MT1.Ou MT2.O}} {{31.95}}
 draw::net MIRROR {2 2 {MC1.O MC3.O} 1 7 {MM2.G MM1.G}} {{26.8}}
 draw::net TOPR {2 3 {MC4.E MM2.E}}
 draw::net TOPLC {2 4 {MC3.E MM1.E}}
@@ -379,7 +380,8 @@ draw::net DIODER {0 3 {MD2.O} 1 0 {MK2.G MD2.G} 2 8 {MI2B.O}} {{19.75}}
 draw::net DIODEL {0 5 {MD1.O} 1 0 {MK1.G MD1.G} 2 9 {MI1B.O}} {{25.9}}
 set VBNC [draw::net VBNC {1 6 {MC1.G MC2.G}}]
 set VBPC [draw::net VBPC {1 6 {MC4.G MC3.G}}]
-set VBP [draw::net VBP {4 0 {MT1.G} 5 0 {MT2.G}} {{0.35 4 5}}]
+# VBP runs east under the dummy row to its pin, clear of C_AZ
+set VBP [draw::net VBP {4 0 {MT1.G} 5 0 {MT2.G}} {{2.0 4 5} {47.6 5}}]
 
 # OUT: one trunk at the foot of channel 2 with no trunk beside it, from
 # the cascodes to the loop switches, and on to its pin in the south-east
@@ -405,14 +407,14 @@ set VREF [draw::net VREF {
     1 0 {SN3.E SC3.O SI.O MBA.O MTA.O}
     2 5 {MLR.O}
     3 0 {MI1A.G MI1B.G}
-} {{32.0 1 3} {40.2 1 2}}]
+} {{32.5 1 3} {40.2 1 2}}]
 set IN [draw::net IN {
     1 2 {SC2.O SI.E MBD.O}
     2 2 {MC.O MLI.O}
-} {{46.6}} [list [list 27.5 1 [expr {$yaz + 0.3}]]]]
-draw::net MID {1 5 {SN3.O SN1.E} 2 11 {SN2.Ev}} {{32.6}}
+} {{45.95}} [list [list 27.5 1 [expr {$yaz + 0.3}]]]]
+draw::net MID {1 5 {SN3.O SN1.E} 2 11 {SN2.Ev}} {{33.05}}
 draw::net CMID {1 6 {SC1.O SC3.E SC2.E}}
-set AZ [draw::net AZ {0 4 {SI.G SN1.G} 2 12 {SN2.Gl}} {{30.35}}]
+set AZ [draw::net AZ {0 4 {SI.G SN1.G} 2 12 {SN2.Gl}} {{30.85}}]
 set AZ_B [draw::net AZ_B {0 5 {SN3.G}}]
 set CLR [draw::net CLR {0 2 {SC1.G SC2.G}}]
 set CLR_B [draw::net CLR_B {0 3 {SC3.G}}]
@@ -491,8 +493,8 @@ draw::label_port VDD 0.3 $railvdd m3
 draw::label_port VSS 0.3 $railvss m3
 draw::label_port IN 0.1 [expr {$yaz + 13.5}] m5
 foreach {name number x} {
-    VBP 4 0.35  VBNC 1 9.0  VBPC 1 24.2
-    AZ 0 30.35  AZ_B 0 32.4  CLR 0 35.5  CLR_B 0 36.3  VREF 1 40.2  VTH 1 43.86
+    VBP 5 47.6  VBNC 1 9.0  VBPC 1 24.2
+    AZ 0 30.85  AZ_B 0 32.4  CLR 0 35.5  CLR_B 0 36.3  VREF 1 40.2  VTH 1 43.86
     VBC 3 50.0  PHI_D 0 85.0  PHI_A 0 86.0  OUT 2 88.0
 } {
     draw::southpin $name [set $name] $number $x
