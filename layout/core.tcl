@@ -380,6 +380,7 @@ draw::net DIODER {0 3 {MD2.O} 1 0 {MK2.G MD2.G} 2 8 {MI2B.O}} {{19.75}}
 draw::net DIODEL {0 5 {MD1.O} 1 0 {MK1.G MD1.G} 2 9 {MI1B.O}} {{25.9}}
 set VBNC [draw::net VBNC {1 6 {MC1.G MC2.G}}]
 set VBPC [draw::net VBPC {1 6 {MC4.G MC3.G}}]
+
 # VBP runs east under the dummy row to its pin, clear of C_AZ
 set VBP [draw::net VBP {4 0 {MT1.G} 5 0 {MT2.G}} {{2.0 4 5} {47.6 5}}]
 
@@ -390,8 +391,8 @@ set OUT [draw::net OUT {
     2 0 {MC2.O MC4.O MS.Ev MTN1.E MTN2.E MTP1.E MTP2.E}
 } [list [list $xdrop 1 2] {88.0 2}]]
 
-# Cint's OUT drop: down from the array to the foot of the dummy row, then
-# east under the dummy row to the switch column, clear of N
+# Cint's OUT drop: down from the array under the lower dummy row, east to
+# the switch column, and down to OUT's trunks, clear of N
 set yjog [expr {$ybottom + 3.4}]
 draw::vertical $xdrop [y 2 0] $yjog OUT
 draw::rect m4 [expr {$xout - 0.15}] [expr {$yjog - 0.15}] [expr {$xdrop + 0.15}] [expr {$yjog + 0.15}]
@@ -447,9 +448,9 @@ draw::rect m1 [expr {$left - 0.11}] [expr {$access - 0.08}] [expr {$right + 0.11
 draw::net TOPL {2 7 {MTN1.O MTN2.O MTP1.O MTP2.O}} {} [list [list $xtopl 2 [expr {$yloop - 1.4}]]]
 draw::net BOTL {2 6 {MLI.E MLR.E}} {} [list [list $xbotl 2 [expr {$yloop + 0.3}]]]
 
-# Hold controls one track apart: the channel's minimum inverters drive
-# them, so their load and their coupling to each other set the edge that
-# opens the write switch
+# Hold controls one track apart, SAMPLE and SAMPLE_B lowest with VSS
+# between them: the channel's minimum inverters drive them, so their load
+# and their coupling to each other set the edge that opens the write switch
 set SAMPLE [draw::net SAMPLE {1 0 {MTN1.G LN1.G}}]
 set SAMPLE_B [draw::net SAMPLE_B {1 2 {MTP1.G LN2.G}}]
 set SLOW [draw::net SLOW {1 4 {MLI.G MTN2.G}}]
