@@ -114,6 +114,48 @@ proc event::integral {times values t0 t1} {
     return $sum
 }
 
+# Largest excursion of a waveform beyond the rails 0 and SUPPLY, or 0.
+proc event::excursion {values supply} {
+    if {[llength $values] == 0} {
+        error "post_event: no samples to find an excursion in"
+    }
+    set worst 0.0
+    foreach v $values {
+        set worst [expr {max($worst, $v - $supply, -$v)}]
+    }
+    return $worst
+}
+
+# Mean number of accepted time points that a dump adds: the points from
+# BEFORE ahead of each trigger to AFTER behind it, less the points that
+# the quiet window from IDLE_START to IDLE_STOP takes in the same span.
+proc event::dump_points {times triggers idle_start idle_stop before after} {
+    if {[llength $triggers] == 0} {
+        error "post_event: no trigger to count the points of"
+    }
+    set quiet 0
+    foreach t $times {
+        if {$t >= $idle_start && $t < $idle_stop} {
+            incr quiet
+        }
+    }
+    if {$quiet == 0} {
+        error "post_event: no time points in the quiet window"
+    }
+    set density [expr {$quiet / double($idle_stop - $idle_start)}]
+    set total 0.0
+    foreach trigger $triggers {
+        set count 0
+        foreach t $times {
+            if {$t > $trigger - $before && $t <= $trigger + $after} {
+                incr count
+            }
+        }
+        set total [expr {$total + $count - $density * ($before + $after)}]
+    }
+    return [expr {$total / [llength $triggers]}]
+}
+
 # CPU seconds of the run from ngspice's rusage report in its log.
 proc event::cpu_seconds {path} {
     if {![file readable $path]} {
@@ -219,6 +261,21 @@ proc report {folder} {
     puts "supply_charge_pc = [format %.4f [expr {$charge / ([llength $found] - 1) * 1e12}]]"
     set average [expr {[event::integral $times $monostable $first $last] / ($last - $first)}]
     puts "monostable_na = [format %.3f [expr {$average * 1e9}]]"
+
+    # COMP beyond the rails, kicked by the gate it drives
+    puts "comp_excursion_mv = [format %.2f [expr {[event::excursion $comp $supply] * 1e3}]]"
+
+    # solver points per dump, triggers in the DC steps only
+    set triggers {}
+    foreach step [measure::records_of $records step] {
+        lassign $step step_start step_stop
+        foreach fall $a_down {
+            if {$fall > $step_start && $fall < $step_stop} {
+                lappend triggers $fall
+            }
+        }
+    }
+    puts "dump_points = [format %.0f [event::dump_points $times $triggers $idle_start $idle_stop 100e-9 1.4e-6]]"
 
     puts "cpu_s = [format %.1f [event::cpu_seconds [file join $folder run.log]]]"
 }
