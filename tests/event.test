@@ -114,7 +114,10 @@ proc synthetic {events overload} {
         set $wave [lsort -stride 2 -real -index 0 [concat $kept [list [expr {$start - 200e-9}] $level $stop $level]]]
     }
 
-    # sample every wave at every breakpoint
+    # sample every wave at every breakpoint and every microsecond
+    for {set t 0} {$t < 160} {incr t} {
+        lappend times [expr {$t * 1e-6}]
+    }
     foreach wave {out comp phi_d phi_a extra} {
         foreach {t v} [set $wave] {
             lappend times $t
@@ -166,8 +169,9 @@ test event-1 {known charges, slope error, timing and supply} -body {
         [near [dict get $result comp_fall_ns] 150 0.1] [near [dict get $result recovery_ns] 340 0.1] \
         [near [dict get $result recovery_margin_ns] 190 0.2] \
         [near [dict get $result overload_rate_khz] 1333.33 0.1] [near [dict get $result idle_na] 47 0.01] \
-        [near [dict get $result supply_charge_pc] 0.08 0.0005] [near [dict get $result cpu_s] 91.2 0.1]
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1}
+        [near [dict get $result supply_charge_pc] 0.08 0.0005] [near [dict get $result cpu_s] 91.2 0.1] \
+        [near [dict get $result comp_excursion_mv] 0 0.001]
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test event-2 {the monostable's mean current at 5 nA} -body {
     set folder [run_folder event2 [list steps.txt $::steps run.log $::log event.dat [record]]]
@@ -306,6 +310,39 @@ test event-19 {the single-charge post-script fails without its record} -body {
 test event-20 {an arrival record without its current fails} -body {
     $::arrival eval [list report [run_folder event20 [list steps.txt "supply 1.2\narrival 5e-6 40e-6 130e-6\n"]]]
 } -returnCodes error -match glob -result {*start, arm, stop and current*}
+test event-21 {COMP's largest excursion beyond either rail} -body {
+    # 12 mV over a 1.2 V rail, then 30 mV under ground; either order
+    set above [$arrival eval {event::excursion {0.0 1.212 1.2 -0.03 0.0} 1.2}]
+    set below [$arrival eval {event::excursion {0.0 -0.03 1.2 1.212 0.0} 1.2}]
+    set inside [$arrival eval {event::excursion {0.0 0.6 1.2} 1.2}]
+    list [format %.3f $above] [format %.3f $below] [format %.3f $inside]
+} -result {0.030 0.030 0.000}
+
+test event-22 {points a dump adds over the quiet density} -body {
+    # one point every 20 ns from 0 to 10 us, 40 more around each trigger at
+    # 5.01 and 8.01 us, 10 beyond the counted span of the second
+    set times {}
+    for {set k 0} {$k <= 500} {incr k} {
+        lappend times [expr {$k * 20e-9}]
+    }
+    foreach trigger {5.01e-6 8.01e-6} {
+        for {set k 1} {$k <= 40} {incr k} {
+            lappend times [expr {$trigger + $k * 1e-12}]
+        }
+    }
+    for {set k 1} {$k <= 10} {incr k} {
+        lappend times [expr {8.01e-6 + 1.6e-6 + $k * 1e-12}]
+    }
+    set times [lsort -real $times]
+    format %.1f [$arrival eval [list event::dump_points $times {5.01e-6 8.01e-6} 0.0 4e-6 100e-9 1.4e-6]]
+} -result 40.0
+
+test event-23 {no trigger, or no point in the quiet window, fails} -body {
+    list [catch {$arrival eval {event::dump_points {0 1e-6 2e-6} {} 0 1e-6 1e-7 1e-6}} one] [string match "*no trigger*" $one] \
+        [catch {$arrival eval {event::dump_points {0 1e-6 2e-6} {1.5e-6} 3e-6 4e-6 1e-7 1e-6}} two] \
+        [string match "*quiet window*" $two] [catch {$arrival eval {event::excursion {} 1.2}}]
+} -result {1 1 1 1 1}
+
 interp delete $arrival
 
 # Remove the scratch run folders

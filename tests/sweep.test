@@ -86,9 +86,86 @@ test sweep-8 {the record lists each sample's figures} -body {
         [expr {"|---|---|---|" in $lines}]
 } -result {1 1 1}
 
+test sweep-9 {mean and sigma over the samples that ran} -body {
+    # 300, 400 and 500 ns: mean 400, sigma (n - 1) 100
+    set samples {{1 {300 7.0}} {2 {- -}} {3 {400 8.0}} {4 {500 9.0}}}
+    set result [sweep::statistics $samples {pulse_ns nonoverlap_ns} {pulse_ns nonoverlap_ns}]
+    list [dict get $result pulse_ns mean] [dict get $result pulse_ns sigma] [dict get $result pulse_ns count] \
+        [dict get $result nonoverlap_ns sigma]
+} -result {400.0 100.0 3 1.0}
+
+test sweep-10 {a garbled sample, a missing figure or a single value fails} -body {
+    list [catch {sweep::statistics {{1 {300}} {2 {4x0}}} {pulse_ns} {pulse_ns}} one] [string match "*'4x0'*" $one] \
+        [catch {sweep::statistics {{1 {300}} {2 {400}}} {pulse_ns} {event_ns}} two] [string match "*no figure event_ns*" $two] \
+        [catch {sweep::statistics {{1 {300}} {2 {-}}} {pulse_ns} {pulse_ns}} three] [string match "*too few*" $three]
+} -result {1 1 1 1 1 1}
+
+# a crossings record with the event path at three points and one sample row
+proc crossings_file {name} {
+    return [values_file $name [join {
+        "# Crossings of the ranges" "" "## ctia_loop (sweeps/crossings.toml)" ""
+        "| Row | Point | Value | Netlist |" "|---|---|---|---|" "| event_pulse | tt | 1 ns | schematic |" ""
+        "## event_path (sweeps/crossings.toml)" "" "| Row | Point | Value | Netlist |" "|---|---|---|---|"
+        "| event_pulse | tt | 400 ns | schematic |" "| event_pulse | ss_cold | 450 ns | schematic |"
+        "| event_pulse | fs_1v08_70c | 320 ns | schematic |" "| event_pulse_max | tt | 500 ns | schematic |"
+        "| event_pulse_max | ss_cold | 560 ns | schematic |" "| event_pulse_max | fs_1v08_70c | 420 ns | schematic |"
+        "| event_width | tt | 399 ns | schematic |" "| event_width | ss_cold | 449 ns | schematic |"
+        "| event_width | fs_1v08_70c | 330 ns | schematic |"
+        "| event_nonoverlap_mismatch | tt sample 1 | 7 ns | schematic |" ""
+        "## core_write (sweeps/core_crossings.toml)" "" "| event_pulse | tt | 2 ns | layout |" ""
+    } "\n"]]
+}
+
+test sweep-11 {the extreme nominal of each row comes from the event path alone} -body {
+    set range [sweep::crossing_range [crossings_file sweep11.md]]
+    list [dict get $range event_pulse] [dict get $range event_pulse_max] [dict get $range event_width] \
+        [dict exists $range event_nonoverlap_mismatch]
+} -result {{320 450 3} {420 560 3} {330 449 3} 0}
+
+test sweep-12 {bounds at 4.5 sigma: lowest nominal for a floor, highest for a ceiling} -body {
+    set statistics [dict create pulse_ns {mean 400.0 sigma 20.0 count 20} event_ns {mean 400.0 sigma 10.0 count 20} \
+        pulse_max_ns {mean 500.0 sigma 50.0 count 20}]
+    set range [sweep::crossing_range [crossings_file sweep12.md]]
+    set result {}
+    foreach bound [sweep::spread_bounds $statistics $range $sweep::bounds 4.5] {
+        lappend result [dict get $bound row] [format %.2f [dict get $bound bound]] [dict get $bound met]
+    }
+    # 320 (1 - 4.5 * 0.05), 330 (1 - 4.5 * 0.025), 560 (1 + 4.5 * 0.1)
+    set result
+} -result {event_pulse 248.00 0 event_width 292.88 1 event_pulse_max 812.00 0}
+
+test sweep-13 {a missing or empty crossings record fails, as does a missing row} -body {
+    list [catch {sweep::crossing_range [file join [temporaryDirectory] nowhere.md]} one] [string match "*no crossings record*" $one] \
+        [catch {sweep::crossing_range [values_file sweep13.md "# Crossings\n\n## event_path (x)\n"]} two] \
+        [string match "*no event_path values*" $two] \
+        [catch {sweep::spread_bounds {} {event_pulse {1 2 1}} {{event_width event_ns low 250}} 4.5} three] \
+        [string match "*no event_width*" $three]
+} -result {1 1 1 1 1 1}
+
+test sweep-14 {a garbled crossings value fails} -body {
+    sweep::crossing_range [values_file sweep14.md "## event_path (x)\n| event_pulse | tt | n/a | schematic |\n"]
+} -returnCodes error -match glob -result {*has no value*}
+
+test sweep-15 {an unmet bound counts as a miss and is listed} -body {
+    set bound [dict create row event_pulse figure pulse_ns side low nominal 320.0 relative 0.05 bound 248.0 limit 250 met 0]
+    set run [dict create bench event_path config c.toml verdicts {} failures {} values {} bounds [list $bound] spread 4.5]
+    set lines [sweep::record Title "a generator" [list $run]]
+    list [sweep::misses [list $run]] \
+        [expr {"| event_pulse | 320.00 ns (lowest) | pulse_ns, 5.00% | 248.00 ns | at least 250 ns | no |" in $lines}]
+} -result {1 1}
+
+test sweep-16 {a bench the sweep does not have fails, and a section left out is carried} -body {
+    set earlier [values_file sweep16.md "# Mismatch\n\n## core_write (d.toml)\n\n- row core_residual, met\n"]
+    set entries {{c.toml event_path {pulse_ns}} {d.toml core_write {residual_pa}}}
+    set selected [sweep::select $entries event_path]
+    set runs [sweep::carry $earlier $entries $selected [list [dict create bench event_path config c.toml]]]
+    list [catch {sweep::select $entries nothing} message] [llength $selected] [dict get [lindex $runs 1] config] \
+        [expr {"- row core_residual, met" in [dict get [lindex $runs 1] carried]}]
+} -result {1 1 d.toml 1}
+
 file delete -force [file join [temporaryDirectory] sweep_samples] [file join [temporaryDirectory] sweep_none]
 
-foreach name [glob -nocomplain -directory [temporaryDirectory] sweep*.csv] {
+foreach name [glob -nocomplain -directory [temporaryDirectory] sweep*.csv sweep*.md] {
     file delete $name
 }
 
