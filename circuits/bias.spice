@@ -93,8 +93,10 @@ XMN21 VBNE VBNE SN3 VSS sg13_lv_nmos w=1u l=2u
 XMN22 SN3 VBNE SN4 VSS sg13_lv_nmos w=1u l=2u
 XMN23 SN4 VBNE SN5 VSS sg13_lv_nmos w=1u l=2u
 XMN24 SN5 VBNE VSS VSS sg13_lv_nmos w=1u l=2u
-* 200 fF on each holds a kick near a millivolt
-XCBPE VBPE VDD cap_cmim w=11.5u l=11.5u
+* VBPE sets every timer, and the gates of its units kick it at each dump
+* while a train of dumps leaves it no time to recover, so it takes 400 fF;
+* 200 fF holds VBNE's kicks near a millivolt
+XCBPE VBPE VDD cap_cmim w=16.3u l=16.3u
 XCBNE VBNE VSS cap_cmim w=11.5u l=11.5u
 
 .ends bias

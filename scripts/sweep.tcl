@@ -274,8 +274,8 @@ proc sweep::record {title generator runs} {
             }
         }
         if {[dict exists $run carried]} {
-            lappend lines "" "This section is carried over from the previous record, since the sweep ran other benches only:" ""
-            lappend lines {*}[dict get $run carried]
+            lappend lines "Carried over from the previous record; this sweep ran other benches only." "" \
+                {*}[dict get $run carried]
         }
         lappend lines ""
     }
@@ -328,9 +328,19 @@ proc sweep::sections {path} {
             dict set found $bench [dict create config $config lines {}]
             continue
         }
-        if {$bench ne "" && ![string match "This section is carried over*" $line]} {
+        if {$bench ne "" && ![string match "Carried over from the previous record*" $line]} {
             dict set found $bench lines [concat [dict get $found $bench lines] [list $line]]
         }
+    }
+    dict for {bench section} $found {
+        set kept [dict get $section lines]
+        while {[llength $kept] && [string trim [lindex $kept 0]] eq ""} {
+            set kept [lrange $kept 1 end]
+        }
+        while {[llength $kept] && [string trim [lindex $kept end]] eq ""} {
+            set kept [lrange $kept 0 end-1]
+        }
+        dict set found $bench lines $kept
     }
     return $found
 }
