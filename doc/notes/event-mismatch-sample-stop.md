@@ -1,6 +1,6 @@
 # One mismatch sample of the event path stops ngspice
 
-Open. `make mismatch` runs the event_path bench for 20 fixed-seed samples at tt. On commit 43e180d, sample 14 stops at 77.55 us with "timestep too small; trouble with node ibias", while the comparator's output chain switches for an event at 0.5 nA. The other 19 samples, and the four samples of the configuration's own mismatch rows, run to the end. doc/mismatch.md keeps the failure, and signoff/pending lists it.
+Closed by the revised event path (see the last section). `make mismatch` runs the event_path bench for 20 fixed-seed samples at tt. On commit 43e180d, sample 14 stops at 77.55 us with "timestep too small; trouble with node ibias", while the comparator's output chain switches for an event at 0.5 nA. The other 19 samples, and the four samples of the configuration's own mismatch rows, run to the end. doc/mismatch.md keeps the failure, and signoff/pending lists it.
 
 What was seen in the saved waveforms of sample 14: THIRD, the comparator's first detector output, rose at about 0.5 V/ns and pushed FOURTH 1.6 mV above VDD through the next detector's gate-drain capacitance in the last accepted points. IBIAS and the bias lines had not moved. ibias is the first node after the supplies in the deck's node list, so the message may name it for a Newton failure elsewhere.
 
@@ -18,3 +18,7 @@ None of the three circuit changes removed the failure; each moved it to other sa
 ## With the core's wire loads
 
 Once the event path's benches loaded IN, OUT and N with the core's extracted wire (commit ac514fc), sample 14 ran to the end and sample 6 stopped instead, at 14.99 us in the 0.5 nA step, again with ngspice naming ibias. The other 19 samples met every row (doc/mismatch.md). As with the attempts above, a small change of the bench moved the stop to another sample. Sample 6's waveforms were not examined. The revised detector chains that come with drawing the channel are the fix that remains.
+
+## With the revised event path
+
+The comparator and the monostable were rebuilt with two-stage detectors, cmim ramps and thick-oxide gates on the detectors' outputs (event-monostable.md), and the event_path bench carries estimated wire on every inner net of both blocks and junction areas on every device. A version with keepers on the detectors stopped at tt itself, in three of nine variants (event-detector-keeper.md). The version without keepers ran all 20 samples of `make mismatch` and met every row in each, and ran all twelve points of `make corners`, in two successive sizings (doc/mismatch.md, doc/crossings.md). Sample 6 is no longer listed in signoff/pending.

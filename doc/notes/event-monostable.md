@@ -1,49 +1,32 @@
 # Event path: comparator output and monostable
 
-The monostable times every interval with a ramp. A chain of PMOS units in series charges the ramp node, whose capacitance is mostly the gate of the first of three thick-oxide inverters, and the three inverters turn the slow ramp into an edge of about a nanosecond. At 1.2 V the thick-oxide devices meet in weak inversion, so at most 50 nA flows through an inverter at tt while its input crosses (0.66 uA at ff_hot), and its threshold stays near VDD/2 at every corner. The comparator's output stage is the same chain, driven by its second stage.
+The monostable times its pulse and its recovery with two ramps, each a cap_cmim of its own charged by VBPE units. A detector of two thick-oxide inverters turns each ramp's crossing into one edge of a few nanoseconds. At 1.2 V the thick-oxide devices meet in weak inversion, so a detector draws tens of nanoamperes at tt while its ramp crosses (about ten times more at ff_hot). The gates that read a detector are thick-oxide as well, for the same reason, and only gates whose inputs switch in well under a nanosecond are minimum thin-oxide ones. The comparator's output stage is the same detector on its second stage, followed by a minimum thin-oxide inverter that holds COMP.
 
-The block holds no latch. Its state is the level of three ramps, and the gates between them are combinational, so every feedback loop runs through a ramp that a bias unit charges or discharges. Why this matters for the simulator is described in event-latch-flip.md.
+The block holds no latch and no keeper. Every feedback loop runs through a ramp, so a Newton step cannot set a state that the circuit could not reach in that step (event-latch-flip.md, event-detector-keeper.md).
+
+The comparator and the monostable sit on the channel's VDDE and VSSE, which every bench joins to VDD and VSS outside the channel. The event_path bench feeds them from two sources of its own and measures the charge per event from them.
 
 ## Timers
 
-| Timer | Charge | Reset | Held in reset | Interval at tt |
-|---|---|---|---|---|
-| Pulse | 8 PMOS units in series, 3.1 nA | minimum NMOS, while the trigger lasts | about 10 ns per event | about 400 ns |
-| Recovery | 8 PMOS units in series, 3.1 nA | 2 NMOS units, 200 nA | during the dump | about 420 ns |
-| Phase | 4 PMOS units in series, 6.25 nA | 1 NMOS unit, 100 nA | during the dump | about 180 ns |
+| Timer | Ramp | Charge | Reset | Detector | Interval at tt |
+|---|---|---|---|---|---|
+| Pulse | 6.6 fF cmim, about 11 fF in all | 3 strings of 4 VBPE units, 18.75 nA | minimum NMOS while the trigger lasts, about 2 ns | PMOS-led, trips near 0.7 V | 444 ns of PHI_D |
+| Recovery | 2.3 fF cmim, about 12 fF in all | 2 VBPE units in series, 12.5 nA | 4 VBNE units, 400 nA, while BUSY | NMOS l=2u, trips near 0.7 V | 676 ns from the end of PHI_D to the next trigger in overload |
+| Phase wait | the recovery ramp | | | NMOS w=1.5u, trips about 120 mV lower | 15 ns before PHI_D, and PHI_A back before the recovery ends |
 
-Each ramp is wired straight to its units, with no switch, and rests timed out at VDD, where the units carry no current. While a timer is held in reset its units feed the reset device for the length of the dump. The first detector's gate is most of each ramp's capacitance, so no cmim is needed.
+Each ramp is wired straight to its units, with no switch, and rests at VDD, where the units carry no current. While the recovery ramp is held down, its units feed the sink for the length of the dump.
+
+The pulse detector is PMOS-led (w=0.6u against an NMOS of w=0.15u l=2u). Its trip point falls at the slow, cold corner, where the cmim is 10% larger, and rises at the fast, hot one, so over the twelve crossings the pulse spans about 1.5 to 1 against 1.7 to 1 with an NMOS-led detector.
 
 ## Sequence
 
-1. COMP rises while DUMP_EN is high and the recovery ramp is above its threshold. The trigger FIRE empties the pulse ramp and starts pulling the recovery and phase ramps down. PHI_A falls at once.
-2. When the recovery ramp has dropped below its threshold (about 8 ns), the pulse is ACTIVE. When the phase ramp has too (about 10 ns), PHI_D and EVENT rise.
-3. The pulse ramp reaches its threshold 400 ns after the trigger. PHI_D and EVENT fall, and the recovery and phase ramps start to climb.
-4. The phase ramp brings PHI_A back about 180 ns later, and the recovery ramp allows the next trigger about 420 ns after PHI_D fell.
+1. COMP rises while DUMP_EN is high and the recovery ramp is above its detector. FIRE empties the pulse ramp, and BUSY starts pulling the recovery ramp down. PHI_A falls at once.
+2. When the recovery ramp has dropped below its detector, the trigger ends and the pulse ramp is released. When it has dropped below the phase detector too, PHI_D and EVENT rise.
+3. The pulse ramp reaches its detector. PHI_D and EVENT fall, BUSY falls, and the recovery ramp starts to climb.
+4. The phase detector brings PHI_A back, and the recovery detector arms the trigger about 120 mV of ramp later.
 
-If COMP is still high then, the next dump starts at once, so an overload keeps dumping at about 0.9 MHz. DUMP_EN low blocks the trigger and holds PHI_D low, and PHI_A returns with the phase timer.
+If COMP is still high then, the next dump starts at once, so an overload keeps dumping at 0.7 to 1 MHz. DUMP_EN low blocks the trigger and holds PHI_D low.
 
-## Figures
+## Matching
 
-The event_path bench runs the real bias block, CTIA and reset network with the comparator and the monostable each on their own supply. The table gives its figures from the schematic (signoff sim, the configuration's method=gear reltol=1e-4 and the bench's own options).
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| Dump pulse, shortest and longest (ns) | 394, 649 | 443, 642 | 421, 616 |
-| EVENT, shortest (ns) | 394 | 443 | 421 |
-| Non-overlap at 0.3 V (ns) | 8.4 | 14.6 | 6.3 |
-| Comparator fall delay (ns) | 153 | 164 | 157 |
-| Recovery (ns) | 411 | 484 | 385 |
-| Charge per event at 0.5, 2, 5 nA (fC) | 15.24, 15.26, 15.30 | 16.78, 16.81, 16.86 | 13.62, 13.67, 13.71 |
-| Slope error (%) | 0.39 | 0.47 | 0.29 |
-| Overload rate at 50 nA (kHz) | 924 | 866 | 975 |
-| Idle current of the event path (nA) | 50.4 | 45.7 | 71.3 |
-| Supply charge per event at 5 nA (pC) | 0.072 | 0.056 | 0.247 |
-| Monostable mean current at 5 nA (nA) | 19.3 | 13.0 | 89.4 |
-| CPU (s) | 89 | 82 | 119 |
-
-At ff_hot the thick-oxide inverters conduct far more while their inputs cross, and each timer takes 50 to 65 fC a cycle (10 fC at tt, measured on the timers alone), which still keeps every crossing under 0.1 pC.
-
-The longest pulses come in overload. The next dump then starts before the pulse ramp's unit chain has reached VDD, so the chain's inner nodes no longer add their charge to the ramp at the start, and the ramp climbs about a third more slowly.
-
-Each dump pulls VBP down by about 7 mV and VBN up by about 3 mV at tt, for the length of the dump. When the ramps are reset, the lowest units of each chain move their source and drain, and their gate capacitance takes charge from the line. The CTIA's tail shares VBP.
+Every timer's current comes from IBIAS through the bias block's reference diode XMR1 (w=1u l=2u, 100 nA), the VBPE sink strings at VBN, the VBPE diode and the units. The VBPE diode and its sink are arrays of 16 unit devices each, about 0.4 and 0.7 mV of offset, and the pulse source is 12 units. Over the 20 samples of `make mismatch` the pulse spreads 7.3% rms, and about 6.6% of it is XMR1 alone: 2.8 mV of offset at gm/I of 26 per volt. XMR1 also sets the CTIA's currents, and a larger diode of the same W/L moves VBN by 2 to 4 mV (a 2 by 2 array) because of its stack's body effect, so it is left to the bias block's owner. The 4.5-sigma bounds in doc/mismatch.md are therefore set mostly by the pulse's spread over the crossings.

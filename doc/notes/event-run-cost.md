@@ -15,3 +15,9 @@ Attempts, each on copies of the frames or lossless record (0 to 380 us, schemati
 | itl4=40 | the same points and iterations | Newton was not the limit |
 
 Every failure above stops where a slow node crosses a thick-oxide detector (the comparator's second stage, a timer ramp) or where the CTIA's fold node moves during a dump, after a long step. The tighter charge tolerance keeps the steps short there, and the runs at chgtol=1e-16 and reltol=1e-4 have not failed at any corner. Fewer transitions a dump, or detectors whose crossing is a single fast edge, would bring the cost down, which needs a further monostable design. Until then the frames record sets the CI time and stands in signoff/pending.
+
+## After the revised event path
+
+The event_path bench now prints dump_points, the accepted time points that a dump adds: those from 100 ns before each trigger in the DC steps to 1.4 us after it, less what the quiet window at 6 to 12 us takes in the same span. The old monostable's record at tt gives 765 points a dump (17964 in the whole record, 75 s of CPU). The revised one gives 806 at tt, 779 at ss_cold and 776 at ff_1v08_70c (78, 68 and 77 s).
+
+The count did not fall, although a dump now has about 36 node transitions where it had about 46. A single detector on a ramp, simulated alone with the configuration's options, takes 75 to 95 points at each crossing whether it is the old chain of three inverters, a detector with a keeper or the present one, and an input step of 1 ns costs as much as a slow ramp. The points follow the number of separate moments at which something crosses in a dump (the trigger, PHI_D after the phase wait, the comparator's fall, the pulse's end, PHI_A's return and the recovery), and the dump needs each of them. The same single detector takes half the points with chgtol=1e-15 and a third fewer with reltol=1e-3, which is the configuration's choice (event-bench-numerics.md) and is not changed here.
