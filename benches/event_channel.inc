@@ -3,7 +3,8 @@
 .include circuits/ctia.spice
 .include circuits/resetnet.spice
 
-* supplies: the comparator and the monostable each have their own source
+* supplies: the channel's VDDE split in two, so that the comparator and the
+* monostable each have their own source; VSSE is ground
 VDD vdd 0 {vdd}
 VCOMP vcomp 0 {vdd}
 VONE vone 0 {vdd}

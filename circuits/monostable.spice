@@ -26,8 +26,8 @@ XBUSY BUSY PULSE_DONE RECOVERED FIRE_B VDD VSS monostable_detector_oai21
 * recovery timer
 * Its ramp is pulled down once BUSY rises and climbs again after the pulse.
 * A second detector with a lower trip point marks the phase wait on the same
-* ramp: PHI_D waits about 10 ns after PHI_A has fallen, and PHI_A returns
-* about 400 ns after PHI_D has fallen, about 80 ns before the trigger is
+* ramp: PHI_D waits about 15 ns after PHI_A has fallen, and PHI_A returns
+* about 500 ns after PHI_D has fallen, about 170 ns before the trigger is
 * armed again.
 XRECOVER VDD VSS BUSY RECOVERED WAITED VBN VBP monostable_recovery_timer
 XWAITI WAIT_B WAITED VDD VSS monostable_detector_inverter

@@ -12,7 +12,7 @@ The comparator and the monostable sit on the channel's VDDE and VSSE, which ever
 |---|---|---|---|---|---|
 | Pulse | 6.6 fF cmim, about 11 fF in all | 3 strings of 4 VBPE units, 18.75 nA | minimum NMOS while the trigger lasts, about 2 ns | PMOS-led, trips near 0.7 V | 444 ns of PHI_D |
 | Recovery | 2.3 fF cmim, about 12 fF in all | 2 VBPE units in series, 12.5 nA | 4 VBNE units, 400 nA, while BUSY | NMOS l=2u, trips near 0.7 V | 676 ns from the end of PHI_D to the next trigger in overload |
-| Phase wait | the recovery ramp | | | NMOS w=1.5u, trips about 120 mV lower | 15 ns before PHI_D, and PHI_A back before the recovery ends |
+| Phase wait | the recovery ramp | | | NMOS w=1.5u, trips about 120 mV lower | 15 ns before PHI_D; PHI_A back 498 ns after PHI_D falls, 170 ns before the next trigger in overload |
 
 Each ramp is wired straight to its units, with no switch, and rests at VDD, where the units carry no current. While the recovery ramp is held down, its units feed the sink for the length of the dump.
 
@@ -26,6 +26,10 @@ The pulse detector is PMOS-led (w=0.6u against an NMOS of w=0.15u l=2u). Its tri
 4. The phase detector brings PHI_A back, and the recovery detector arms the trigger about 120 mV of ramp later.
 
 If COMP is still high then, the next dump starts at once, so an overload keeps dumping at 0.7 to 1 MHz. DUMP_EN low blocks the trigger and holds PHI_D low.
+
+## COMP
+
+The old comparator drove COMP from a thick-oxide inverter, and the NAND it feeds kicked COMP to 1.398 V, 0.2 V above VDD, at each fire (tt, 125.47 us). A minimum thin-oxide inverter now holds COMP, and the event_path bench prints COMP's largest excursion beyond the rails: 1.7 mV at tt, 6.1 mV at ss_cold, 2.1 mV at ff_hot. With 3 fF of coupling from each of PHI_D, PHI_A and EVENT onto COMP added to the bench at tt, COMP was kicked 192 mV beyond a rail and every figure of the run was unchanged within 0.1% (15.20, 15.22 and 15.26 fC an event, 443.7 ns of pulse), so no dump fired twice.
 
 ## Matching
 

@@ -21,3 +21,5 @@ Every failure above stops where a slow node crosses a thick-oxide detector (the 
 The event_path bench now prints dump_points, the accepted time points that a dump adds: those from 100 ns before each trigger in the DC steps to 1.4 us after it, less what the quiet window at 6 to 12 us takes in the same span. The old monostable's record at tt gives 765 points a dump (17964 in the whole record, 75 s of CPU). The revised one gives 806 at tt, 779 at ss_cold and 776 at ff_1v08_70c (78, 68 and 77 s).
 
 The count did not fall, although a dump now has about 36 node transitions where it had about 46. A single detector on a ramp, simulated alone with the configuration's options, takes 75 to 95 points at each crossing whether it is the old chain of three inverters, a detector with a keeper or the present one, and an input step of 1 ns costs as much as a slow ramp. The points follow the number of separate moments at which something crosses in a dump (the trigger, PHI_D after the phase wait, the comparator's fall, the pulse's end, PHI_A's return and the recovery), and the dump needs each of them. The same single detector takes half the points with chgtol=1e-15 and a third fewer with reltol=1e-3, which is the configuration's choice (event-bench-numerics.md) and is not changed here.
+
+The frames bench with the revised event path (`signoff sim signoff/chargecount.toml frames --corner tt`, extracted core) took 136, 377 and 1002 s of CPU for its 0.5, 2 and 5 nA records, 25 CPU minutes against 28 before (173, 466 and 1036 s), at 1.362 uW and a count error of 0.06.
