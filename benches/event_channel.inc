@@ -46,3 +46,68 @@ CWIN in 0 25f
 CWOUT out 0 17f
 CWN n 0 8f
 XLOAD event_buffered event vdd 0 sg13g2_buf_1
+
+* Estimated wire on every inner net of the comparator and the monostable,
+* until the channel is drawn: 1 fF on a local net, 2 fF on a net across
+* the monostable, 3 fF on a net that leaves the block, 0.5 fF on shared
+* diffusion
+* comparator
+CE1 xcomp.tail 0 1f
+CE2 xcomp.diode 0 1f
+CE3 xcomp.first 0 1f
+CE4 xcomp.second 0 1f
+CE5 xcomp.third 0 1f
+CE6 xcomp.third_b 0 1f
+* monostable gates and detectors
+CE7 xone.fire_b 0 1f
+CE8 xone.fire 0 1f
+CE9 xone.active 0 1f
+CE10 xone.d_b 0 1f
+CE11 xone.xpulse.done_b 0 1f
+CE12 xone.xrecover.done_b 0 1f
+CE13 xone.xrecover.waited_b 0 1f
+* ramps
+CE14 xone.xrecover.ramp 0 1f
+* the pulse ramp, past three unit strings
+CE15 xone.pulse_ramp 0 1.5f
+* nets across the monostable
+CE16 xone.busy 0 2f
+CE17 xone.recovered 0 2f
+CE18 xone.pulse_done 0 2f
+CE19 xone.waited 0 2f
+CE20 xone.wait_b 0 2f
+CE21 comp 0 2f
+* nets that leave the block
+CE22 phi_d 0 3f
+CE23 phi_a 0 3f
+CE24 event 0 3f
+CE25 vbne 0 3f
+CE26 vbpe 0 3f
+* shared diffusion inside a gate or a stack of units
+CE27 xone.xfire.mid1 0 0.5f
+CE28 xone.xfire.mid2 0 0.5f
+CE29 xone.xdgate.mid1 0 0.5f
+CE30 xone.xdgate.mid2 0 0.5f
+CE31 xone.xactive.mid 0 0.5f
+CE32 xone.xa.mid 0 0.5f
+CE33 xone.xbusy.midp 0 0.5f
+CE34 xone.xbusy.midn 0 0.5f
+CE35 xone.xrecover.mid 0 0.5f
+CE36 xone.xrecover.sink 0 0.5f
+CE37 xcomp.xh.keep_p 0 0.5f
+CE38 xcomp.xh.keep_n 0 0.5f
+CE39 xone.xpulse.xh.keep_p 0 0.5f
+CE40 xone.xpulse.xh.keep_n 0 0.5f
+CE41 xone.xrecover.xh.keep_p 0 0.5f
+CE42 xone.xrecover.xh.keep_n 0 0.5f
+CE43 xone.xrecover.xhw.keep_p 0 0.5f
+CE44 xone.xrecover.xhw.keep_n 0 0.5f
+CE45 xone.xpulse.mid11 0 0.5f
+CE46 xone.xpulse.mid12 0 0.5f
+CE47 xone.xpulse.mid13 0 0.5f
+CE48 xone.xpulse.mid21 0 0.5f
+CE49 xone.xpulse.mid22 0 0.5f
+CE50 xone.xpulse.mid23 0 0.5f
+CE51 xone.xpulse.mid31 0 0.5f
+CE52 xone.xpulse.mid32 0 0.5f
+CE53 xone.xpulse.mid33 0 0.5f

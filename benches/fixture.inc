@@ -19,7 +19,7 @@ CDET in 0 200f
 VRSTS rst_s 0 PWL(0 0 12u 0 12.001u {vdd})
 RRST rst_s rst_n 1k
 
-* channel and its logic
-XCH vdd 0 vsw in vref vth ibias az sample slow clr dumpen event channel
+* channel and its logic, the event path's rails joined to VDD and VSS
+XCH vdd 0 vdd 0 vsw in vref vth ibias az sample slow clr dumpen event channel
 XCTL vddl 0 rst_n sync event az sample slow clr dumpen ready
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 controller

@@ -3,34 +3,33 @@
 .subckt monostable VDD VSS COMP DUMP_EN PHI_D PHI_A EVENT VBN VBP
 
 * Every state of this block is the level of a ramp that a bias unit charges,
-* and every loop passes through one of them. The gates between the ramps
-* hold no latch, so a Newton step of ngspice cannot settle into a state
-* that the circuit could not reach in that step.
+* and every loop passes through one of them. The detectors' keepers are fed
+* from bias units too, so no loop here regenerates faster than a few
+* nanoseconds and no Newton step can settle it in a state the circuit could
+* not reach in that step.
 
 * trigger
-XRD RECOVERED RECOVERING VDD VSS monostable_inverter
 XFIRE FIRE_B COMP DUMP_EN RECOVERED VDD VSS monostable_nand3
 XFIREI FIRE FIRE_B VDD VSS monostable_inverter
 
 * pulse timer
-XPULSE VDD VSS FIRE PULSE_LOW PULSE_RAMP VBP monostable_pulse_timer
+XPULSE VDD VSS FIRE PULSE_DONE PULSE_RAMP VBN VBP monostable_pulse_timer
 
 * pulse state
-* ACTIVE lasts from the release of the pulse ramp to its time-out, BUSY
-* from the trigger to the time-out. The recovery ramp, pulled low by BUSY,
-* holds both once COMP has fallen.
-XACTIVE ACTIVE_B PULSE_LOW RECOVERING VDD VSS monostable_nand2
-XACTIVEI ACTIVE ACTIVE_B VDD VSS monostable_inverter
-XBUSY BUSY FIRE_B ACTIVE_B VDD VSS monostable_nand2
+* ACTIVE lasts from the end of the trigger to the time-out, BUSY from the
+* trigger to the time-out. The recovery ramp, pulled low by BUSY, holds
+* both once COMP has fallen.
+XACTIVE ACTIVE PULSE_DONE RECOVERED VDD VSS monostable_nor2
+XBUSY BUSY PULSE_DONE RECOVERED FIRE_B VDD VSS monostable_oai21
 
 * recovery timer
-XRECOVER VDD VSS BUSY RECOVERING VBN VBP monostable_recovery_timer
-
-* phase timer
-* Its ramp is pulled down at 100 nA once BUSY rises, so PHI_D waits about
-* 10 ns after PHI_A has fallen, and it climbs again at 6.25 nA after the
-* pulse, so PHI_A returns about 180 ns after PHI_D has fallen.
-XWAIT VDD VSS BUSY WAIT_B VBN VBP monostable_phase_timer
+* Its ramp is pulled down once BUSY rises and climbs again after the pulse.
+* A second detector with a lower trip point marks the phase wait on the same
+* ramp: PHI_D waits about 10 ns after PHI_A has fallen, and PHI_A returns
+* about 400 ns after PHI_D has fallen, about 80 ns before the trigger is
+* armed again.
+XRECOVER VDD VSS BUSY RECOVERED WAITED VBN VBP monostable_recovery_timer
+XWAITI WAIT_B WAITED VDD VSS monostable_inverter
 
 * phases and event
 XDGATE D_B ACTIVE DUMP_EN WAIT_B VDD VSS monostable_nand3
@@ -43,75 +42,72 @@ XE EVENT D_B VDD VSS monostable_inverter wp=0.3u
 .ends monostable
 
 
-* Ramp timers. Each ramp is charged by PMOS units in series straight from its
-* drain, with no switch whose far side would wait at VDD and share its
-* charge with the ramp when the timer starts. A timer rests timed out with
-* its ramp at VDD, where the units carry no current. While a timer is held
-* in reset the units feed its reset device. Fewer units in series would cost
-* that current for the whole dump, and a larger ramp its charge at VDD.
+* Ramp timers. Each ramp is a cap_cmim of its own, charged from VDD by VBP
+* units straight into the ramp, with no switch whose far side would wait at
+* VDD and share its charge with the ramp when the timer starts. A
+* timer rests timed out with its ramp at VDD, where the source carries no
+* current. While a timer is held in reset its source feeds the reset sink,
+* which is scaled with the ramp so that each reset keeps its time.
 
-.subckt monostable_pulse_timer VDD VSS RESET DONE_B RAMP VBP
-* eight PMOS units in series, 3.1 nA
-XMU1 MID1 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU2 MID2 VBP MID1 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU3 MID3 VBP MID2 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU4 MID4 VBP MID3 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU5 MID5 VBP MID4 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU6 MID6 VBP MID5 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU7 MID7 VBP MID6 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU8 RAMP VBP MID7 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* reset while the trigger lasts, minimum: it empties the ramp in a nanosecond
-XMR RAMP RESET VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-* detector, l=1u: its gate, about 2.3 fF, is most of the ramp capacitance
-XH1 X1 RAMP VDD VSS monostable_detector l=1u w=0.3u
-XH2 X2 X1 VDD VSS monostable_detector
-XH3 DONE_B X2 VDD VSS monostable_detector
+.subckt monostable_pulse_timer VDD VSS RESET DONE RAMP VBN VBP
+* 18.75 nA: three strings of four VBP units, 12 units for matching
+XMUA1 MID11 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUA2 MID12 VBP MID11 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUA3 MID13 VBP MID12 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUA4 RAMP VBP MID13 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUB1 MID21 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUB2 MID22 VBP MID21 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUB3 MID23 VBP MID22 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUB4 RAMP VBP MID23 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUC1 MID31 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUC2 MID32 VBP MID31 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUC3 MID33 VBP MID32 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMUC4 RAMP VBP MID33 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 7 fF, about two thirds of the ramp with the detector's gate and wire
+XC RAMP VSS cap_cmim w=2.1u l=2.1u
+* reset while the trigger lasts: it empties the ramp in under a nanosecond
+XMR RAMP RESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XH DONE DONE_B RAMP VDD VSS VBN VBP monostable_detector wn=0.6u wp=0.3u
 .ends monostable_pulse_timer
 
 
-.subckt monostable_recovery_timer VDD VSS RESET DONE_B VBN VBP
-* eight PMOS units in series, 3.1 nA
-XMU1 MID1 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU2 MID2 VBP MID1 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU3 MID3 VBP MID2 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU4 MID4 VBP MID3 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU5 MID5 VBP MID4 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU6 MID6 VBP MID5 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU7 MID7 VBP MID6 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU8 RAMP VBP MID7 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* Reset through two NMOS units, 200 nA. The reset takes about 8 ns, so the
-* loop through this ramp cannot close within one solver step.
-XMR RAMP RESET SINK VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMK SINK VBN VSS VSS sg13_lv_nmos w=2u l=2u ng=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* detector, l=0.7u: its gate sets a recovery of about 400 ns
-XH1 X1 RAMP VDD VSS monostable_detector l=0.7u
-XH2 X2 X1 VDD VSS monostable_detector
-XH3 DONE_B X2 VDD VSS monostable_detector
+.subckt monostable_recovery_timer VDD VSS RESET DONE WAITED VBN VBP
+* 12.5 nA, two VBP units in series: the recovery only has to outlast the
+* comparator's fall delay
+XMU1 MID VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMU2 RAMP VBP MID VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2.3 fF, about a third of the ramp with both detectors' gates
+XC RAMP VSS cap_cmim w=1.2u l=1.2u
+* Sink of 800 nA, eight VBN units: it takes the ramp below the recovery
+* detector in about 5 ns and below the phase detector in about 10 ns, so no
+* loop through this ramp can close within one step.
+XMR RAMP RESET SINK VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMK SINK VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.36p ad=1.36p ps=16.68u pd=16.68u
+XH DONE DONE_B RAMP VDD VSS VBN VBP monostable_detector
+* phase detector: a strong first NMOS trips about 120 mV lower at tt
+XHW WAITED WAITED_B RAMP VDD VSS VBN VBP monostable_detector wn=1.5u l=0.45u wp=0.15u lp=4u
 .ends monostable_recovery_timer
 
 
-.subckt monostable_phase_timer VDD VSS RESET DONE_B VBN VBP
-* four PMOS units in series, 6.25 nA
-XMU1 MID1 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU2 MID2 VBP MID1 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU3 MID3 VBP MID2 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMU4 RAMP VBP MID3 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* reset through one NMOS unit, 100 nA
-XMR RAMP RESET SINK VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMK SINK VBN VSS VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XH1 X1 RAMP VDD VSS monostable_detector
-XH2 X2 X1 VDD VSS monostable_detector
-XH3 DONE_B X2 VDD VSS monostable_detector
-.ends monostable_phase_timer
-
-
-* Thick-oxide inverter. At 1.2 V its devices meet in weak inversion, so at
-* most 50 nA flows through it at tt (0.66 uA at ff_hot) while a slow ramp
-* crosses it, and its threshold stays near VDD/2 at every corner. Three in
-* a row turn a ramp of a few volts a microsecond into a nanosecond edge.
-.subckt monostable_detector Y A VDD VSS l=0.45u w=0.15u
-XMP Y A VDD VDD sg13_hv_pmos w={w} l={l}
-XMN Y A VSS VSS sg13_hv_nmos w={w} l={l}
+* Ramp detector: a thick-oxide inverter followed by a second one whose
+* output feeds back onto the first through a keeper of two bias units. The
+* keeper holds DONE_B against the first stage until the ramp passes the
+* trip point, then turns over with it, so each crossing is one regenerative
+* edge of a few nanoseconds, and the keeper limits the current that flows
+* while a slow ramp crosses. At 1.2 V the thick-oxide devices meet in weak
+* inversion, so neither stage draws more than tens of nanoamperes at tt.
+.subckt monostable_detector DONE DONE_B A VDD VSS VBN VBP wn=0.3u wp=0.3u l=1u lp=0.45u
+* first stage: the NMOS sets the rising trip point and its mismatch
+XMN1 DONE_B A VSS VSS sg13_hv_nmos w={wn} l={l} as={wn*0.4u} ad={wn*0.4u} ps={2*(wn+0.4u)} pd={2*(wn+0.4u)}
+XMP1 DONE_B A VDD VDD sg13_hv_pmos w={wp} l={lp} as={wp*0.4u} ad={wp*0.4u} ps={2*(wp+0.4u)} pd={2*(wp+0.4u)}
+* second stage drives minimum logic
+XMN2 DONE DONE_B VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMP2 DONE DONE_B VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+* keeper, 25 nA each way
+XMKP DONE_B DONE KEEP_P VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMUP KEEP_P VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKN DONE_B DONE KEEP_N VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMUN KEEP_N VBN VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends monostable_detector
 
 
@@ -130,12 +126,15 @@ XMNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98
 .ends monostable_nor2
 
 
-.subckt monostable_nand2 Y A B VDD VSS
-XMPA Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+* Y = not ((A1 or A2) and B)
+.subckt monostable_oai21 Y A1 A2 B VDD VSS
+XMPA1 MIDP A1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMPA2 Y A2 MIDP VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMPB Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNA Y A MID VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNB MID B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-.ends monostable_nand2
+XMNA1 Y A1 MIDN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNA2 Y A2 MIDN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNB MIDN B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+.ends monostable_oai21
 
 
 .subckt monostable_nand3 Y A B C VDD VSS
