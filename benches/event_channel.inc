@@ -35,8 +35,8 @@ REN en_source dump_en 1k
 * channel
 XCTIA vdd 0 in out vref az azb clr clrb n n vbp vbpc vbnc ctia
 XRESET 0 in vref vth phi_d phi_a resetnet
-XCOMP vcomp 0 out vth comp vbne vbpe comparator
-XONE vone 0 comp dump_en phi_d phi_a event vbne vbpe monostable
+XCOMP vcomp 0 out vth comp vbne vbpe 0 comparator
+XONE vone 0 comp dump_en phi_d phi_a event vbne vbpe 0 monostable
 
 * loads: detector, the wire loads of the drawn core from its extraction
 * with the dark memory's open switches on OUT, as in ctia_loop, and the

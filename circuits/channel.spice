@@ -8,8 +8,8 @@ XCORE VDD VSS VSW IN OUT VREF VTH AZI AZB CLRI CLRB SAMPLEI SAMPLEB SLOWI SLOWB
 + PHI_D PHI_A VBP VBPC VBNC VBC core
 
 * event path on its own rails, so that each dump's kicks stay off VDD
-XCOMP VDDE VSSE OUT VTH COMP VBNE VBPE comparator
-XONE VDDE VSSE COMP DUMPI PHI_D PHI_A EVENT VBNE VBPE monostable
+XCOMP VDDE VSSE OUT VTH COMP VBNE VBPE VSS comparator
+XONE VDDE VSSE COMP DUMPI PHI_D PHI_A EVENT VBNE VBPE VSS monostable
 
 XCTL VDD VSS AZ AZI AZB SAMPLE SAMPLEI SAMPLEB SLOW SLOWI SLOWB CLR CLRI CLRB
 + DUMP_EN DUMPI controls

@@ -1,6 +1,6 @@
 * Event comparator
 
-.subckt comparator VDD VSS INP INN OUTC VBN VBP
+.subckt comparator VDD VSS INP INN OUTC VBN VBP SUB
 
 * tail
 * two PMOS units as fingers, 50 nA
@@ -14,12 +14,12 @@ XM2 FIRST INN TAIL TAIL sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2
 
 * mirror load
 * l=1u for output resistance on FIRST and for matching
-XM3 DIODE DIODE VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XM4 FIRST DIODE VSS VSS sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3 DIODE DIODE VSS SUB sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM4 FIRST DIODE VSS SUB sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * second stage
 * FIRST idles low, so this stage draws nothing until INP passes INN
-XM6 SECOND FIRST VSS VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM6 SECOND FIRST VSS SUB sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * one PMOS unit, 25 nA pull-up
 XM7 SECOND VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -28,9 +28,9 @@ XM7 SECOND VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * biased keeper turns each of its crossings into one regenerative edge, and
 * a minimum inverter drives COMP, so the gate that COMP feeds cannot kick it
 * more than a few millivolts.
-XH THIRD THIRD_B SECOND VDD VSS VBN VBP comparator_detector
+XH THIRD THIRD_B SECOND VDD VSS VBN VBP SUB comparator_detector
 XMOP OUTC THIRD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMON OUTC THIRD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMON OUTC THIRD VSS SUB sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 .ends comparator
 
@@ -38,15 +38,15 @@ XMON OUTC THIRD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u p
 * Thick-oxide detector with a keeper of two bias units, as in the monostable:
 * one regenerative edge a crossing, at most tens of nanoamperes while SECOND
 * crosses. THIRD falls as SECOND falls.
-.subckt comparator_detector Y Y_B A VDD VSS VBN VBP
+.subckt comparator_detector Y Y_B A VDD VSS VBN VBP SUB
 * first stage, balanced: SECOND is slow in both directions
-XMN1 Y_B A VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMN1 Y_B A VSS SUB sg13_hv_nmos w=0.3u l=1u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XMP1 Y_B A VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMN2 Y Y_B VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMN2 Y Y_B VSS SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XMP2 Y Y_B VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * keeper, 25 nA each way
 XMKP Y_B Y KEEP_P VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMUP KEEP_P VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKN Y_B Y KEEP_N VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMUN KEEP_N VBN VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKN Y_B Y KEEP_N SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMUN KEEP_N VBN VSS SUB sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends comparator_detector

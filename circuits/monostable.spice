@@ -1,6 +1,6 @@
 * Dump monostable
 
-.subckt monostable VDD VSS COMP DUMP_EN PHI_D PHI_A EVENT VBN VBP
+.subckt monostable VDD VSS COMP DUMP_EN PHI_D PHI_A EVENT VBN VBP SUB
 
 * Every state of this block is the level of a ramp that a bias unit charges,
 * and every loop passes through one of them. The detectors' keepers are fed
@@ -9,18 +9,18 @@
 * not reach in that step.
 
 * trigger
-XFIRE FIRE_B COMP DUMP_EN RECOVERED VDD VSS monostable_nand3
-XFIREI FIRE FIRE_B VDD VSS monostable_inverter
+XFIRE FIRE_B COMP DUMP_EN RECOVERED VDD VSS SUB monostable_nand3
+XFIREI FIRE FIRE_B VDD VSS SUB monostable_inverter
 
 * pulse timer
-XPULSE VDD VSS FIRE PULSE_DONE PULSE_RAMP VBN VBP monostable_pulse_timer
+XPULSE VDD VSS FIRE PULSE_DONE PULSE_RAMP VBN VBP SUB monostable_pulse_timer
 
 * pulse state
 * ACTIVE lasts from the end of the trigger to the time-out, BUSY from the
 * trigger to the time-out. The recovery ramp, pulled low by BUSY, holds
 * both once COMP has fallen.
-XACTIVE ACTIVE PULSE_DONE RECOVERED VDD VSS monostable_nor2
-XBUSY BUSY PULSE_DONE RECOVERED FIRE_B VDD VSS monostable_oai21
+XACTIVE ACTIVE PULSE_DONE RECOVERED VDD VSS SUB monostable_nor2
+XBUSY BUSY PULSE_DONE RECOVERED FIRE_B VDD VSS SUB monostable_oai21
 
 * recovery timer
 * Its ramp is pulled down once BUSY rises and climbs again after the pulse.
@@ -28,16 +28,16 @@ XBUSY BUSY PULSE_DONE RECOVERED FIRE_B VDD VSS monostable_oai21
 * ramp: PHI_D waits about 10 ns after PHI_A has fallen, and PHI_A returns
 * about 400 ns after PHI_D has fallen, about 80 ns before the trigger is
 * armed again.
-XRECOVER VDD VSS BUSY RECOVERED WAITED VBN VBP monostable_recovery_timer
-XWAITI WAIT_B WAITED VDD VSS monostable_inverter
+XRECOVER VDD VSS BUSY RECOVERED WAITED VBN VBP SUB monostable_recovery_timer
+XWAITI WAIT_B WAITED VDD VSS SUB monostable_inverter
 
 * phases and event
-XDGATE D_B ACTIVE DUMP_EN WAIT_B VDD VSS monostable_nand3
+XDGATE D_B ACTIVE DUMP_EN WAIT_B VDD VSS SUB monostable_nand3
 * about 4 fF of switch gate on each phase
-XD PHI_D D_B VDD VSS monostable_inverter wp=0.3u
-XA PHI_A BUSY WAIT_B VDD VSS monostable_nor2 wp=0.3u
+XD PHI_D D_B VDD VSS SUB monostable_inverter wp=0.3u
+XA PHI_A BUSY WAIT_B VDD VSS SUB monostable_nor2 wp=0.3u
 * one sg13g2_buf_1 input
-XE EVENT D_B VDD VSS monostable_inverter wp=0.3u
+XE EVENT D_B VDD VSS SUB monostable_inverter wp=0.3u
 
 .ends monostable
 
@@ -49,7 +49,7 @@ XE EVENT D_B VDD VSS monostable_inverter wp=0.3u
 * current. While a timer is held in reset its source feeds the reset sink,
 * which is scaled with the ramp so that each reset keeps its time.
 
-.subckt monostable_pulse_timer VDD VSS RESET DONE RAMP VBN VBP
+.subckt monostable_pulse_timer VDD VSS RESET DONE RAMP VBN VBP SUB
 * 18.75 nA: three strings of four VBP units, 12 units for matching
 XMUA1 MID11 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUA2 MID12 VBP MID11 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -66,12 +66,12 @@ XMUC4 RAMP VBP MID33 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.
 * 7 fF, about two thirds of the ramp with the detector's gate and wire
 XC RAMP VSS cap_cmim w=2.1u l=2.1u
 * reset while the trigger lasts: it empties the ramp in under a nanosecond
-XMR RAMP RESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XH DONE DONE_B RAMP VDD VSS VBN VBP monostable_detector wn=0.6u wp=0.3u
+XMR RAMP RESET VSS SUB sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XH DONE DONE_B RAMP VDD VSS VBN VBP SUB monostable_detector wn=0.6u wp=0.3u
 .ends monostable_pulse_timer
 
 
-.subckt monostable_recovery_timer VDD VSS RESET DONE WAITED VBN VBP
+.subckt monostable_recovery_timer VDD VSS RESET DONE WAITED VBN VBP SUB
 * 12.5 nA, two VBP units in series: the recovery only has to outlast the
 * comparator's fall delay
 XMU1 MID VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -81,11 +81,11 @@ XC RAMP VSS cap_cmim w=1.2u l=1.2u
 * Sink of 800 nA, eight VBN units: it takes the ramp below the recovery
 * detector in about 5 ns and below the phase detector in about 10 ns, so no
 * loop through this ramp can close within one step.
-XMR RAMP RESET SINK VSS sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMK SINK VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=8 as=1.36p ad=1.36p ps=16.68u pd=16.68u
-XH DONE DONE_B RAMP VDD VSS VBN VBP monostable_detector
+XMR RAMP RESET SINK SUB sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMK SINK VBN VSS SUB sg13_lv_nmos w=8u l=2u ng=8 as=1.36p ad=1.36p ps=16.68u pd=16.68u
+XH DONE DONE_B RAMP VDD VSS VBN VBP SUB monostable_detector
 * phase detector: a strong first NMOS trips about 120 mV lower at tt
-XHW WAITED WAITED_B RAMP VDD VSS VBN VBP monostable_detector wn=1.5u l=0.45u wp=0.15u lp=4u
+XHW WAITED WAITED_B RAMP VDD VSS VBN VBP SUB monostable_detector wn=1.5u l=0.45u wp=0.15u lp=4u
 .ends monostable_recovery_timer
 
 
@@ -96,52 +96,52 @@ XHW WAITED WAITED_B RAMP VDD VSS VBN VBP monostable_detector wn=1.5u l=0.45u wp=
 * edge of a few nanoseconds, and the keeper limits the current that flows
 * while a slow ramp crosses. At 1.2 V the thick-oxide devices meet in weak
 * inversion, so neither stage draws more than tens of nanoamperes at tt.
-.subckt monostable_detector DONE DONE_B A VDD VSS VBN VBP wn=0.3u wp=0.3u l=1u lp=0.45u
+.subckt monostable_detector DONE DONE_B A VDD VSS VBN VBP SUB wn=0.3u wp=0.3u l=1u lp=0.45u
 * first stage: the NMOS sets the rising trip point and its mismatch
-XMN1 DONE_B A VSS VSS sg13_hv_nmos w={wn} l={l} as={wn*0.4u} ad={wn*0.4u} ps={2*(wn+0.4u)} pd={2*(wn+0.4u)}
+XMN1 DONE_B A VSS SUB sg13_hv_nmos w={wn} l={l} as={wn*0.4u} ad={wn*0.4u} ps={2*(wn+0.4u)} pd={2*(wn+0.4u)}
 XMP1 DONE_B A VDD VDD sg13_hv_pmos w={wp} l={lp} as={wp*0.4u} ad={wp*0.4u} ps={2*(wp+0.4u)} pd={2*(wp+0.4u)}
 * second stage drives minimum logic
-XMN2 DONE DONE_B VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMN2 DONE DONE_B VSS SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XMP2 DONE DONE_B VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 * keeper, 25 nA each way
 XMKP DONE_B DONE KEEP_P VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMUP KEEP_P VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKN DONE_B DONE KEEP_N VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMUN KEEP_N VBN VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKN DONE_B DONE KEEP_N SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMUN KEEP_N VBN VSS SUB sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends monostable_detector
 
 
 * minimum logic: every input here has a fast edge
-.subckt monostable_inverter Y A VDD VSS wp=0.15u wn=0.15u l=0.13u
+.subckt monostable_inverter Y A VDD VSS SUB wp=0.15u wn=0.15u l=0.13u
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l={l} as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMN Y A VSS VSS sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMN Y A VSS SUB sg13_lv_nmos w={wn} l={l} as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 .ends monostable_inverter
 
 
-.subckt monostable_nor2 Y A B VDD VSS wp=0.15u
+.subckt monostable_nor2 Y A B VDD VSS SUB wp=0.15u
 XMPA MID A VDD VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
 XMPB Y B MID VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-XMNA Y A VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNB Y B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNA Y A VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNB Y B VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 .ends monostable_nor2
 
 
 * Y = not ((A1 or A2) and B)
-.subckt monostable_oai21 Y A1 A2 B VDD VSS
+.subckt monostable_oai21 Y A1 A2 B VDD VSS SUB
 XMPA1 MIDP A1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMPA2 Y A2 MIDP VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMPB Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNA1 Y A1 MIDN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNA2 Y A2 MIDN VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNB MIDN B VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNA1 Y A1 MIDN SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNA2 Y A2 MIDN SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNB MIDN B VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 .ends monostable_oai21
 
 
-.subckt monostable_nand3 Y A B C VDD VSS
+.subckt monostable_nand3 Y A B C VDD VSS SUB
 XMPA Y A VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMPB Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 XMPC Y C VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNA Y A MID1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNB MID1 B MID2 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNC MID2 C VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNA Y A MID1 SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNB MID1 B MID2 SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XMNC MID2 C VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 .ends monostable_nand3
