@@ -75,11 +75,12 @@ $(LAYOUT): layout/core.tcl layout/draw.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	test -s $@
 
-# Bias and control inverters of the channel, drawn as cells of their own;
-# their pictures stay in build
-CELLS := build/layout/bias.gds build/layout/controls.gds
+# Bias, control inverters, comparator and monostable of the channel, drawn
+# as cells of their own; their pictures stay in build
+CELLS := build/layout/bias.gds build/layout/controls.gds \
+	build/layout/comparator.gds build/layout/monostable.gds
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/cells.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/cells.tcl circuits/%.spice
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null

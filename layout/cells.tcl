@@ -90,6 +90,23 @@ proc cells::tab {x y size} {
     list $xt $yt
 }
 
+# MIM capacitor on its own bottom plate, by the plate's lower left corner
+# The contact region keeps the 1.14 um that one TopVia1 cut needs, and the
+# top plate's TopMetal1 is at least 1.64 um wide, so a MIM as small as
+# 1.2 um gets both.
+proc cells::mim {x y size} {
+    set plate [expr {$size + 1.2}]
+    set inset [expr {min(0.2, ($size - 1.14) / 2.0)}]
+    set centre [expr {$plate / 2.0}]
+    set half [expr {max(0.82, $size / 2.0 - $inset)}]
+    draw::rect mimcap [expr {$x + 0.6}] [expr {$y + 0.6}] [expr {$x + 0.6 + $size}] [expr {$y + 0.6 + $size}]
+    draw::rect mimcc [expr {$x + 0.6 + $inset}] [expr {$y + 0.6 + $inset}] \
+        [expr {$x + 0.6 + $size - $inset}] [expr {$y + 0.6 + $size - $inset}]
+    draw::rect m6 [expr {$x + $centre - $half}] [expr {$y + $centre - $half}] \
+        [expr {$x + $centre + $half}] [expr {$y + $centre + $half}]
+    draw::rect m5 $x $y [expr {$x + $plate}] [expr {$y + $plate}]
+}
+
 # Size of the top cell, printed
 proc cells::report {cell} {
     select top cell
@@ -302,17 +319,47 @@ proc cells::row {number orient x gap items} {
             set x [expr {$x + $item}]
             continue
         }
+        set reference ""
+        lassign [split $item =] item reference
         if {[dict exists $taps $item]} {
             set draw::device($item) [dict create row $number E [list [expr {$x + 0.3}]] \
                 yc 0.0 yg 0.0 up 0.0 flip $flip box [list $x -0.15 [expr {$x + 0.6}] 0.15]]
         } else {
             draw::mos $item $number $x 0 $flip
             if {$item in $stacked} {stack $item}
+            if {$reference ne ""} {
+                set dx [expr {[dict get $draw::device($reference) G] - [dict get $draw::device($item) G]}]
+                if {$dx > 0} {Slide $item [draw::snap $dx]}
+            }
         }
         lappend names $item
         set x [expr {[lindex [dict get $draw::device($item) box] 2] + $gap}]
     }
     lappend rowlist $number $orient $names
+}
+
+# Move a placed device sideways
+proc cells::Slide {name dx} {
+    select cell $name
+    move ${dx}um 0um
+    select clear
+    set info $draw::device($name)
+    foreach key {E O} {
+        dict set info $key [lmap x [dict get $info $key] {expr {$x + $dx}}]
+    }
+    dict set info G [expr {[dict get $info G] + $dx}]
+    lassign [dict get $info box] x1 y1 x2 y2
+    dict set info box [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+    set draw::device($name) $info
+}
+
+# Devices of a row
+proc cells::members {number} {
+    variable rowlist
+    foreach {row orient names} $rowlist {
+        if {$row == $number} {return $names}
+    }
+    error "no row $number"
 }
 
 # Full-width trunk of a supply in a channel, at its bottom or top track
@@ -512,7 +559,13 @@ proc cells::route {cell} {
                 }
                 if {$free} {lappend ready [list $net {*}$span($channel,$net)]}
             }
-            if {![llength $ready]} {error "route: cyclic stubs in channel $channel among $pending"}
+            if {![llength $ready]} {
+                set edges {}
+                foreach net $pending {
+                    if {[dict exists $before $net]} {lappend edges "$net over [lsort -unique [dict get $before $net]]"}
+                }
+                error "route: cyclic stubs in channel $channel: [join $edges {; }]"
+            }
             set edge -1e9
             foreach item [lsort -real -index 1 $ready] {
                 lassign $item net left right
@@ -593,6 +646,9 @@ proc cells::route {cell} {
         set y [expr {$yc + $upper}]
     }
     set top [draw::snap $y]
+    foreach channel [lsort -integer [lmap key [array names count] {set key}]] {
+        puts [format "%s: channel %d has %d tracks" $cell $channel $count($channel)]
+    }
 
     # Lift each row to its height
     foreach {number orient names} $rowlist {
@@ -719,7 +775,7 @@ proc cells::route {cell} {
                 lappend ys $y
                 if {$which eq "top"} {
                     set y0 [expr {[lindex $yrow($rownumber) 0] + $dy0}]
-                    draw::mim $x0 $y0 $size
+                    mim $x0 $y0 $size
                     tab $x0 $y0 $size
                 } else {
                     draw::via4 $x $y
