@@ -139,6 +139,8 @@ namespace eval cells {
     variable yrow
     variable width 0
     variable top 0
+    variable pitch 0.55
+    variable spans
 }
 
 # Read a subcircuit from a SPICE file, flattened into its devices
@@ -307,7 +309,9 @@ proc cells::tapcell {name kind net} {
 }
 
 # Place a row of devices at contact height 0, upright or flipped; a number
-# among the names adds that much space
+# among the names adds that much space, a name ending in ^ turns that device
+# the other way, and NAME=OTHER moves NAME east until its gate lines up with
+# that of OTHER in a row placed before
 proc cells::row {number orient x gap items} {
     variable rowlist
     variable stacked
@@ -321,11 +325,13 @@ proc cells::row {number orient x gap items} {
         }
         set reference ""
         lassign [split $item =] item reference
+        set turned [expr {[string index $item end] eq "^"}]
+        set item [string trimright $item ^]
         if {[dict exists $taps $item]} {
             set draw::device($item) [dict create row $number E [list [expr {$x + 0.3}]] \
                 yc 0.0 yg 0.0 up 0.0 flip $flip box [list $x -0.15 [expr {$x + 0.6}] 0.15]]
         } else {
-            draw::mos $item $number $x 0 $flip
+            draw::mos $item $number $x 0 [expr {$flip != $turned}]
             if {$item in $stacked} {stack $item}
             if {$reference ne ""} {
                 set dx [expr {[dict get $draw::device($reference) G] - [dict get $draw::device($item) G]}]
@@ -414,15 +420,17 @@ proc cells::route {cell} {
     variable width
     variable top
     variable taps
+    variable pitch
 
     # Terminals: {channel side net x device kind}
     set stubs {}
     set right 0
     set rowcount 0
-    foreach {number orient names} $rowlist {
+    foreach {number rowturn names} $rowlist {
         set rowcount [expr {max($rowcount, $number)}]
         foreach name $names {
             set info $draw::device($name)
+            set orient [expr {[dict get $info flip] ? "flipped" : "upright"}]
             set right [expr {max($right, [lindex [dict get $info box] 2])}]
             foreach kind {E O G} {
                 if {![dict exists $unit($name) $kind]} continue
@@ -463,8 +471,21 @@ proc cells::route {cell} {
     set columns {}
     set subs [lsearch -all -inline -index 1 $strips psd]
     if {[llength $subs] > 1} {
-        set x 0.6
-        lappend columns [list SUB $x -1 $levels {} strip]
+        set busy {}
+        foreach strip $subs {
+            foreach stub [lsearch -all -inline -index 0 $stubs [lindex $strip 2]] {
+                lappend busy [lindex $stub 3]
+            }
+        }
+        for {set x 0.6} {$x < $width - 0.6} {set x [expr {$x + 0.05}]} {
+            set clear 1
+            foreach other $busy {
+                if {abs($other - $x) < 0.6} {set clear 0; break}
+            }
+            if {$clear} break
+        }
+        set x [draw::snap $x]
+        lappend columns [list [lindex $subs 0 0] $x -1 $levels {} strip]
     }
     foreach anchor $anchors {
         lassign $anchor net x rownumber dy which
@@ -586,32 +607,31 @@ proc cells::route {cell} {
 
     # Heights of rows and channels, bottom up
     set rowinfo {}
-    foreach {number orient names} $rowlist {
-        set lower 1e9
-        set upper -1e9
+    foreach {number rowturn names} $rowlist {
         set bottom 1e9
         set boxtop -1e9
         foreach name $names {
-            set info $draw::device($name)
-            lassign [dict get $info box] x1 y1 x2 y2
-            set yg [dict get $info yg]
+            lassign [dict get $draw::device($name) box] x1 y1 x2 y2
             set bottom [expr {min($bottom, $y1)}]
             set boxtop [expr {max($boxtop, $y2)}]
-            if {[dict exists $taps $name]} continue
-            if {$orient eq "upright"} {
-                set upper [expr {max($upper, max($y2, $yg + 0.6))}]
+        }
+        set down [expr {$bottom - 0.25}]
+        set up [expr {$boxtop + 0.25}]
+        set lower $bottom
+        set upper $boxtop
+        foreach name $names {
+            set info $draw::device($name)
+            set yg [dict get $info yg]
+            set tap [dict exists $taps $name]
+            if {[dict get $info flip]} {
+                set upper [expr {max($upper, $up + 0.15)}]
+                if {!$tap} {set lower [expr {min($lower, $yg - 0.3)}]}
             } else {
-                set lower [expr {min($lower, min($y1, $yg - 0.3))}]
+                set lower [expr {min($lower, $down - 0.15)}]
+                if {!$tap} {set upper [expr {max($upper, $yg + 0.6)}]}
             }
         }
-        if {$orient eq "upright"} {
-            set access [expr {$bottom - 0.25}]
-            set lower [expr {$access - 0.15}]
-        } else {
-            set access [expr {$boxtop + 0.25}]
-            set upper [expr {$access + 0.15}]
-        }
-        dict set rowinfo $number [list $orient $lower $upper $access]
+        dict set rowinfo $number [list $lower $upper $down $up]
     }
     set y 0.0
     array unset yrow
@@ -626,11 +646,11 @@ proc cells::route {cell} {
                 set base [expr {$ys + 0.3}]
             }
         }
-        set base [expr {$base + 0.55}]
+        set base [expr {$base + 0.45}]
         foreach key [array names track $channel,*] {
-            set trunk($key) [draw::snap [expr {$base + $track($key) * $draw::track}]]
+            set trunk($key) [draw::snap [expr {$base + $track($key) * $pitch}]]
         }
-        set y [expr {$base + max(0, $count($channel) - 1) * $draw::track + 0.15}]
+        set y [expr {$base + max(0, $count($channel) - 1) * $pitch + 0.15}]
         foreach strip $strips {
             lassign $strip net kind number where
             if {$number == $channel && $where eq "top"} {
@@ -640,18 +660,22 @@ proc cells::route {cell} {
         }
         if {$channel == $rowcount} break
         set number [expr {$channel + 1}]
-        lassign [dict get $rowinfo $number] orient lower upper access
+        lassign [dict get $rowinfo $number] lower upper down up
         set yc [draw::snap [expr {$y + 0.4 - $lower}]]
-        set yrow($number) [list $yc [expr {$yc + $access}]]
+        set yrow($number) [list $yc [expr {$yc + $down}] [expr {$yc + $up}]]
         set y [expr {$yc + $upper}]
     }
     set top [draw::snap $y]
+    foreach {number rowturn names} $rowlist {
+        lassign [draw::extent $names 0] left bottom right
+        puts [format "%s: row %d from x = %.2f to %.2f" $cell $number $left $right]
+    }
     foreach channel [lsort -integer [lmap key [array names count] {set key}]] {
         puts [format "%s: channel %d has %d tracks" $cell $channel $count($channel)]
     }
 
     # Lift each row to its height
-    foreach {number orient names} $rowlist {
+    foreach {number rowturn names} $rowlist {
         set dy [lindex $yrow($number) 0]
         foreach name $names {
             if {[dict exists $taps $name]} {
@@ -674,13 +698,17 @@ proc cells::route {cell} {
         }
     }
 
+    variable spans
+    array unset spans
+    array set spans [array get span]
+
     # Stubs: Metal1 to a Via1 off the device, Metal2 to the trunk
     set vias {}
     foreach stub $stubs {
         lassign $stub channel side net x name kind
         set info $draw::device($name)
         set number [dict get $info row]
-        set orient [lindex [dict get $rowinfo $number] 0]
+        set orient [expr {[dict get $info flip] ? "flipped" : "upright"}]
         set yt $trunk($channel,$net)
         set yc [dict get $info yc]
         set yg [dict get $info yg]
@@ -691,7 +719,7 @@ proc cells::route {cell} {
             set ya [expr {$yg - 0.07}]
             draw::rect m1 [expr {$x - 0.13}] [expr {$yg - 0.3}] [expr {$x + 0.13}] [expr {$yg + 0.08}]
         } else {
-            set ya [lindex $yrow($number) 1]
+            set ya [lindex $yrow($number) [expr {$orient eq "upright" ? 1 : 2}]]
             draw::rect m1 [expr {$x - 0.11}] [expr {min($ya, $yc)}] [expr {$x + 0.11}] [expr {max($ya, $yc)}]
         }
         draw::via1 $x $ya
@@ -730,9 +758,10 @@ proc cells::route {cell} {
         draw::tap STRIP$channel$where 0 $kind 0.31 [expr {$width - 0.31}] $ys {}
         if {$kind eq "psd"} continue
         set yt $trunk($channel,$net)
+        lassign $span($channel,$net) left right
         set busy [lmap via [lsearch -all -inline -index 0 $vias $channel] {lindex $via 2}]
-        set next 0.8
-        for {set x 0.8} {$x < $width - 0.8} {set x [expr {$x + 0.05}]} {
+        set next [expr {max(0.8, $left)}]
+        for {set x $next} {$x < min($width - 0.8, $right + 0.01)} {set x [expr {$x + 0.05}]} {
             if {$x < $next} continue
             set clear 1
             foreach other $busy {

@@ -57,7 +57,7 @@ set stacks {
     PULSE_MUC  {PULSE_MUC1 PULSE_MUC2 PULSE_MUC3 PULSE_MUC4}
     RECOVER_MU {RECOVER_MU1 RECOVER_MU2}
 }
-set swapped {PULSE_MUB PULSE_MUC}
+set swapped {PULSE_MUB PULSE_MUC RECOVER_MU}
 
 # MIM sides (um): the pulse ramp's 7 fF and the recovery ramp's 2.3 fF
 set pulsecap 2.1
@@ -78,19 +78,21 @@ load core
 
 puts "monostable: placing transistors"
 
-# Recovery timer at the foot: its sink and detectors' NMOS upright, its
-# units and detectors' PMOS flipped above, both ramp gates in channel 1
-cells::row 1 upright 0.6 0.3 {
-    RECOVER_MK RECOVER_MR 0.4 RECOVER_H_MN1 RECOVER_HW_MN1 RECOVER_H_MN2 RECOVER_HW_MN2 0.4
-    RECOVER_H_MKN RECOVER_H_MUN RECOVER_HW_MKN RECOVER_HW_MUN
-}
+# Recovery timer at the foot, its ramp on one trunk in channel 1: the
+# detectors' gates, the units turned upright and the reset device turned
+# flipped all reach it, and the sink is turned to join the reset device there
 cells::row 2 flipped 0.3 -0.3 {
-    RECOVER_MU 0.3 RECOVER_H_MP1 RECOVER_HW_MP1 RECOVER_H_MP2 RECOVER_HW_MP2 0.3
+    RECOVER_HW_MP1 RECOVER_H_MP1 0.3 RECOVER_MU^ 0.3 RECOVER_H_MP2 RECOVER_HW_MP2 0.3
     RECOVER_H_MKP RECOVER_H_MUP RECOVER_HW_MKP RECOVER_HW_MUP
 }
+cells::row 1 upright 0.6 0.3 {
+    RECOVER_HW_MN1 RECOVER_H_MN1 0.4 RECOVER_MR^ RECOVER_MK^ 0.4
+    RECOVER_H_MN2 RECOVER_HW_MN2 0.4 RECOVER_H_MKN RECOVER_H_MUN RECOVER_HW_MKN RECOVER_HW_MUN
+}
 
-# Pulse timer's twelve units side by side, each string's ramp end inward
-cells::row 3 upright 0.3 -0.3 {PULSE_MUA PULSE_MUB PULSE_MUC}
+# Pulse timer's twelve units side by side and turned, so that their ramp
+# ends meet the reset device in channel 3
+cells::row 3 upright 0.3 -0.3 {PULSE_MUA^ PULSE_MUB^ PULSE_MUC^}
 
 # Logic with the pulse detector in the middle, NMOS under PMOS, the trigger
 # at the west end and the phases and EVENT at the east end
@@ -108,13 +110,11 @@ cells::row 4 upright 0.6 0.3 {
 }
 
 # Ramp capacitors over their timers, bottom plates on VSS
-cells::cap RECOVER_C 9.0 2 -1.0 $recovercap
-cells::cap PULSE_C 12.0 4 -0.5 $pulsecap
+cells::cap RECOVER_C 3.0 2 -2.0 $recovercap
+cells::cap PULSE_C 8.0 4 -0.5 $pulsecap
 
 puts "monostable: routing"
 cells::railnet VSS 0 bottom
-cells::railnet VDD 2 any
-cells::railnet VSS 3 any
 cells::railnet VDD 5 top
 cells::strip SUB psd 0 bottom
 cells::strip VDD nsd 2 bottom
@@ -123,7 +123,7 @@ cells::strip VDD nsd 5 top
 cells::edge COMP west 4
 cells::edge DUMP_EN west 4
 cells::edge VBN west 1
-cells::edge VBP west 3
+cells::edge VBP west 2
 cells::edge PHI_D north 5
 cells::edge PHI_A north 5
 cells::edge EVENT east 5
