@@ -141,6 +141,7 @@ namespace eval cells {
     variable top 0
     variable pitch 0.55
     variable spans
+    variable quiet {}
 }
 
 # Read a subcircuit from a SPICE file, flattened into its devices
@@ -588,8 +589,13 @@ proc cells::route {cell} {
                 error "route: cyclic stubs in channel $channel: [join $edges {; }]"
             }
             set edge -1e9
+            set below {}
+            foreach key [array names track $channel,*] {
+                if {$track($key) == $index - 1} {lappend below [lindex [split $key ,] 1]}
+            }
             foreach item [lsort -real -index 1 $ready] {
                 lassign $item net left right
+                if {[Crowded $net $left $right $below $channel span]} continue
                 if {$left - 0.25 >= $edge + 0.25 + 0.25} {
                     set track($channel,$net) $index
                     set edge $right
@@ -851,6 +857,24 @@ proc cells::route {cell} {
         }
     }
     return $result
+}
+
+# Quiet nets keep the tracks beside them free over their length, which
+# lowers their wiring capacitance
+proc cells::quiet {nets} {
+    variable quiet $nets
+}
+
+# Whether a net would sit beside a quiet one on the track below
+proc cells::Crowded {net left right below channel name} {
+    variable quiet
+    upvar 1 $name span
+    foreach other $below {
+        if {$net ni $quiet && $other ni $quiet} continue
+        lassign $span($channel,$other) low high
+        if {$left - 0.25 < $high + 0.5 && $low - 0.25 < $right + 0.5} {return 1}
+    }
+    return 0
 }
 
 # Grow a span to take in x1 to x2

@@ -114,6 +114,7 @@ cells::cap RECOVER_C 3.0 2 -2.0 $recovercap
 cells::cap PULSE_C 8.0 4 -0.5 $pulsecap
 
 puts "monostable: routing"
+cells::quiet {PULSE_RAMP RECOVER_RAMP}
 cells::railnet VSS 0 bottom
 cells::railnet VDD 5 top
 cells::strip SUB psd 0 bottom
