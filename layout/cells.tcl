@@ -139,7 +139,7 @@ namespace eval cells {
     variable yrow
     variable width 0
     variable top 0
-    variable pitch 0.55
+    variable pitch 0.52
     variable spans
     variable quiet {}
 }
