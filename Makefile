@@ -2,7 +2,8 @@
 
 SIGNOFF ?= signoff
 LAYOUT := build/layout/core.gds
-CONFIGS := $(filter-out %.limits.toml signoff/core.toml,$(wildcard signoff/*.toml))
+# The whole channel's configuration is run by hand until it joins CI
+CONFIGS := $(filter-out %.limits.toml signoff/core.toml signoff/channel.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl typ corners mismatch test unit layout core curve arrival logic datasheet plots packets clean
 
@@ -86,13 +87,23 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/cells.tcl circuits/%.spi
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	test -s $@
 
+# Whole channel: the blocks above placed and wired in one cell
+CHANNEL := build/layout/channel.gds
+
+$(CHANNEL): layout/channel.tcl layout/draw.tcl $(LAYOUT) $(CELLS)
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/channel.tcl < /dev/null
+	test -s $@
+
 layout:
-	rm -f $(LAYOUT) $(CELLS)
-	$(MAKE) $(LAYOUT) $(CELLS)
+	rm -f $(LAYOUT) $(CELLS) $(CHANNEL)
+	$(MAKE) $(LAYOUT) $(CELLS) $(CHANNEL)
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/core_layout.png -r layout/render.py
 	for gds in $(CELLS); do \
 		klayout -zz -rd gds=$$gds -rd png=$${gds%.gds}.png -r layout/render.py || exit 1; \
 	done
+	klayout -zz -rd gds=$(CHANNEL) -rd png=doc/channel_layout.png -r layout/render.py
 
 # Core layout and its sign-off: DRC, LVS, extraction and extracted benches
 core: layout

@@ -1,5 +1,11 @@
 * Readout channel
 
+.include bias.spice
+.include core.spice
+.include comparator.spice
+.include monostable.spice
+.include controls.spice
+
 .subckt channel VDD VSS VDDE VSSE VSW IN VREF VTH IBIAS AZ SAMPLE SLOW CLR DUMP_EN EVENT
 
 XBIAS VDD VSS IBIAS VBP VBPC VBN VBNC VBC VBPE VBNE bias
