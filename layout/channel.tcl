@@ -192,6 +192,7 @@ set xvdde 61.3
 set xvbne 62.0
 set xvbpe 62.7
 set xdumpi 63.4
+set xdumpstep 48.75
 set xshield 99.3
 
 # Levels 0 to 2 run only east of the inverters, from level 3 up the lines
@@ -329,10 +330,13 @@ foreach {net pin index layer} {
     draw::wire m2 $net [expr {$xcore - 0.1}] [expr {$y - 0.15}] [expr {$xcore + 0.1}] [expr {$ky + 0.5}]
 }
 
-# DUMPI east to the monostable, between OUT and the hold controls
+# DUMPI over the inverters, then down past OUT to VBP's level once VBP has
+# ended, and east to the monostable, so that it runs beside no part of OUT
 set x [rise DUMPI controls DUMPI [high 1]]
-track DUMPI [high 1] $x $xdumpi
-column DUMPI $xdumpi [high 1] [py monostable DUMP_EN] [list [high 1]]
+track DUMPI [high 1] $x $xdumpstep
+column DUMPI $xdumpstep [level 3] [high 1] [list [level 3] [high 1]]
+track DUMPI [level 3] $xdumpstep $xdumpi
+column DUMPI $xdumpi [level 3] [py monostable DUMP_EN] [list [level 3]]
 stub DUMPI $xdumpi [list $xmonostable [py monostable DUMP_EN]]
 
 puts "channel: wiring the event path"
@@ -343,11 +347,17 @@ lassign [at comparator INN] x yp
 track VTH [level 1] $xvth $x
 column VTH $x $yp [level 1] [list [level 1]]
 
-# OUT on the lowest level above the monostable, then straight down to INP
+# OUT on a narrow track on the lowest level above the monostable, then
+# straight down to INP; its drop from the core has VSS on both sides where
+# it crosses the phases
 set x [descend OUT OUT [high 0]]
 lassign [at comparator INP] xinp yp
-track OUT [high 0] $xinp $x
+track OUT [high 0] $xinp $x 0.1
 column OUT $xinp $yp [high 0] [list [high 0]]
+# The west one lands on the core's own VSS tie at x 87.0, which has its
+# Via3 to the rail already, and a second cut there would be too close.
+column VSS [expr {$x - 1.0}] [high 1] $yvss [list [high 1] [high 3] [high 5]]
+column VSS [expr {$x + 0.7}] [high 1] $yvss [list [high 1] [high 3] [high 5] $yvss]
 
 # COMP up the east gap to the monostable
 stub COMP $xcomp [at comparator OUTC]
@@ -359,7 +369,7 @@ stub COMP $xcomp [list $xmonostable [py monostable COMP]]
 # east end, and the one between OUT and the hold controls runs on from
 # DUMPI's end
 set left [expr {[px core PHI_D] - 0.8}]
-track VSS [high 1] [expr {$xdumpi + 0.9}] $xshield
+track VSS [high 1] [expr {$xdumpstep + 1.0}] $xshield
 track VSS [high 3] $left $xshield
 track VSS [high 5] $left $xshield
 column VSS $xshield [high 1] $yvss [list [high 1] [high 3] [high 5] $yvss]
