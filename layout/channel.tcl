@@ -183,15 +183,16 @@ set xcomparator [lindex $origin(comparator) 0]
 set east [expr {$xcomparator + [lindex [extent comparator] 2]}]
 if {$east > $xvsw - 0.5} {error "channel: the comparator reaches VSW's drop"}
 
-# Columns in the gaps beside the comparator
+# Columns in the gaps beside the comparator; COMP keeps a micron from the
+# supplies beside it
 set xvbc 40.9
 set xwestvbne 41.6
 set xwestvbpe 42.3
-set xcomp 60.6
-set xvdde 61.3
-set xvbne 62.0
-set xvbpe 62.7
-set xdumpi 63.4
+set xcomp 61.0
+set xvdde 62.2
+set xvbne 63.4
+set xvbpe 64.4
+set xdumpi 65.4
 set xdumpstep 48.75
 set xshield 99.3
 
