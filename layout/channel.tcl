@@ -60,8 +60,7 @@ proc place {block x y} {
     load channel
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $block child 0 0
-    lassign [extent $block] x1 y1 x2 y2
-    puts [format "channel: %-10s at (%.2f, %.2f), %.2f x %.2f um" $block $x $y [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+    puts [format "channel: %-10s at (%.2f, %.2f)" $block $x $y]
 }
 
 # Pin of a placed block in channel coordinates
@@ -175,9 +174,9 @@ set xcontrols [lindex $origin(controls) 0]
 lassign [extent monostable] x1 y1 xmono
 place monostable [expr {$width - $xmono}] $foot
 set xmonostable [lindex $origin(monostable) 0]
-set xvref 40.2
-set xvth 43.86
-set xvsw 59.9
+set xvref [lindex [locate core VREF] 0]
+set xvth [lindex [locate core VTH] 0]
+set xvsw [lindex [locate core VSW] 0]
 place comparator [expr {$xvth + 0.94}] $foot
 set xcomparator [lindex $origin(comparator) 0]
 set east [expr {$xcomparator + [lindex [extent comparator] 2]}]
@@ -195,6 +194,7 @@ set xvbpe 64.4
 set xdumpi 65.4
 set xdumpstep 48.75
 set xshield 99.3
+if {$xdumpi > $xmonostable - 0.6} {error "channel: the monostable covers the gap's columns"}
 
 # Levels 0 to 2 run only east of the inverters, from level 3 up the lines
 # cross them, and six levels from the first that clears the monostable
