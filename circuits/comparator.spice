@@ -24,29 +24,23 @@ XM6 SECOND FIRST VSS SUB sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u p
 XM7 SECOND VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * output stage
-* SECOND moves at tens of nanoamperes in both directions. A detector with a
-* biased keeper turns each of its crossings into one regenerative edge, and
-* a minimum inverter drives COMP, so the gate that COMP feeds cannot kick it
-* more than a few millivolts.
-XH THIRD THIRD_B SECOND VDD VSS VBN VBP SUB comparator_detector
+* SECOND moves at tens of nanoamperes in both directions. Two thick-oxide
+* inverters, which meet in weak inversion at 1.2 V, turn each of its
+* crossings into one edge of a few nanoseconds, and a minimum inverter
+* drives COMP, so the gate that COMP feeds cannot kick it by more than a
+* few millivolts.
+XH THIRD THIRD_B SECOND VDD VSS SUB comparator_detector
 XMOP OUTC THIRD VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMON OUTC THIRD VSS SUB sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XMON OUTC THIRD VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
 
 .ends comparator
 
 
-* Thick-oxide detector with a keeper of two bias units, as in the monostable:
-* one regenerative edge a crossing, at most tens of nanoamperes while SECOND
-* crosses. THIRD falls as SECOND falls.
-.subckt comparator_detector Y Y_B A VDD VSS VBN VBP SUB
-* first stage, balanced: SECOND is slow in both directions
+* Two thick-oxide inverters, THIRD falling as SECOND falls; the first is
+* l=1u to halve its current while SECOND crosses
+.subckt comparator_detector Y Y_B A VDD VSS SUB
 XMN1 Y_B A VSS SUB sg13_hv_nmos w=0.3u l=1u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XMP1 Y_B A VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XMN2 Y Y_B VSS SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
 XMP2 Y Y_B VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-* keeper, 25 nA each way
-XMKP Y_B Y KEEP_P VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMUP KEEP_P VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKN Y_B Y KEEP_N SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMUN KEEP_N VBN VSS SUB sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends comparator_detector

@@ -3,24 +3,25 @@
 .subckt monostable VDD VSS COMP DUMP_EN PHI_D PHI_A EVENT VBN VBP SUB
 
 * Every state of this block is the level of a ramp that a bias unit charges,
-* and every loop passes through one of them. The detectors' keepers are fed
-* from bias units too, so no loop here regenerates faster than a few
-* nanoseconds and no Newton step can settle it in a state the circuit could
-* not reach in that step.
+* and every loop passes through one of them, so no Newton step can settle
+* it in a state the circuit could not reach in that step. The gates that
+* read the detectors are thick-oxide, because a detector's edge takes a few
+* nanoseconds and a minimum thin-oxide gate would conduct microamperes
+* while it crosses.
 
 * trigger
-XFIRE FIRE_B COMP DUMP_EN RECOVERED VDD VSS SUB monostable_nand3
+XFIRE FIRE_B COMP DUMP_EN RECOVERED VDD VSS SUB monostable_detector_nand3
 XFIREI FIRE FIRE_B VDD VSS SUB monostable_inverter
 
 * pulse timer
-XPULSE VDD VSS FIRE PULSE_DONE PULSE_RAMP VBN VBP SUB monostable_pulse_timer
+XPULSE VDD VSS FIRE PULSE_DONE PULSE_RAMP VBP SUB monostable_pulse_timer
 
 * pulse state
 * ACTIVE lasts from the end of the trigger to the time-out, BUSY from the
 * trigger to the time-out. The recovery ramp, pulled low by BUSY, holds
 * both once COMP has fallen.
-XACTIVE ACTIVE PULSE_DONE RECOVERED VDD VSS SUB monostable_nor2
-XBUSY BUSY PULSE_DONE RECOVERED FIRE_B VDD VSS SUB monostable_oai21
+XACTIVE ACTIVE PULSE_DONE RECOVERED VDD VSS SUB monostable_detector_nor2
+XBUSY BUSY PULSE_DONE RECOVERED FIRE_B VDD VSS SUB monostable_detector_oai21
 
 * recovery timer
 * Its ramp is pulled down once BUSY rises and climbs again after the pulse.
@@ -29,7 +30,7 @@ XBUSY BUSY PULSE_DONE RECOVERED FIRE_B VDD VSS SUB monostable_oai21
 * about 400 ns after PHI_D has fallen, about 80 ns before the trigger is
 * armed again.
 XRECOVER VDD VSS BUSY RECOVERED WAITED VBN VBP SUB monostable_recovery_timer
-XWAITI WAIT_B WAITED VDD VSS SUB monostable_inverter
+XWAITI WAIT_B WAITED VDD VSS SUB monostable_detector_inverter
 
 * phases and event
 XDGATE D_B ACTIVE DUMP_EN WAIT_B VDD VSS SUB monostable_nand3
@@ -49,7 +50,7 @@ XE EVENT D_B VDD VSS SUB monostable_inverter wp=0.3u
 * current. While a timer is held in reset its source feeds the reset sink,
 * which is scaled with the ramp so that each reset keeps its time.
 
-.subckt monostable_pulse_timer VDD VSS RESET DONE RAMP VBN VBP SUB
+.subckt monostable_pulse_timer VDD VSS RESET DONE RAMP VBP SUB
 * 18.75 nA: three strings of four VBP units, 12 units for matching
 XMUA1 MID11 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUA2 MID12 VBP MID11 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -63,52 +64,85 @@ XMUC1 MID31 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMUC2 MID32 VBP MID31 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUC3 MID33 VBP MID32 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUC4 RAMP VBP MID33 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 7 fF, about two thirds of the ramp with the detector's gate and wire
-XC RAMP VSS cap_cmim w=2.1u l=2.1u
-* reset while the trigger lasts: it empties the ramp in under a nanosecond
-XMR RAMP RESET VSS SUB sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XH DONE DONE_B RAMP VDD VSS VBN VBP SUB monostable_detector wn=0.6u wp=0.3u
+* 8.7 fF, about two thirds of the ramp with the detector's gate and wire
+XC RAMP VSS cap_cmim w=2.35u l=2.35u
+* Reset while the trigger lasts, minimum: it empties the ramp in about
+* 2 ns, gently enough that the units' gates kick VBP by a few millivolts.
+XMR RAMP RESET VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
+XH DONE DONE_B RAMP VDD VSS SUB monostable_detector wn=0.6u
 .ends monostable_pulse_timer
 
 
 .subckt monostable_recovery_timer VDD VSS RESET DONE WAITED VBN VBP SUB
 * 12.5 nA, two VBP units in series: the recovery only has to outlast the
-* comparator's fall delay
+* comparator's fall delay, and the units feed the sink through the dump
 XMU1 MID VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMU2 RAMP VBP MID VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * 2.3 fF, about a third of the ramp with both detectors' gates
 XC RAMP VSS cap_cmim w=1.2u l=1.2u
-* Sink of 800 nA, eight VBN units: it takes the ramp below the recovery
-* detector in about 5 ns and below the phase detector in about 10 ns, so no
-* loop through this ramp can close within one step.
+* Sink of 400 nA, four VBN units: it takes the ramp below the recovery
+* detector in about 10 ns and below the phase detector in about 20 ns, so
+* no loop through this ramp can close within one step.
 XMR RAMP RESET SINK SUB sg13_lv_nmos w=0.3u l=0.13u as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XMK SINK VBN VSS SUB sg13_lv_nmos w=8u l=2u ng=8 as=1.36p ad=1.36p ps=16.68u pd=16.68u
-XH DONE DONE_B RAMP VDD VSS VBN VBP SUB monostable_detector
-* phase detector: a strong first NMOS trips about 120 mV lower at tt
-XHW WAITED WAITED_B RAMP VDD VSS VBN VBP SUB monostable_detector wn=1.5u l=0.45u wp=0.15u lp=4u
+XMK SINK VBN VSS SUB sg13_lv_nmos w=4u l=2u ng=4 as=0.68p ad=0.68p ps=8.68u pd=8.68u
+XH DONE DONE_B RAMP VDD VSS SUB monostable_detector wn=0.15u l=2u
+* phase detector: a strong first NMOS trips about 100 mV lower at tt
+XHW WAITED WAITED_B RAMP VDD VSS SUB monostable_detector wn=1.5u l=0.45u
 .ends monostable_recovery_timer
 
 
-* Ramp detector: a thick-oxide inverter followed by a second one whose
-* output feeds back onto the first through a keeper of two bias units. The
-* keeper holds DONE_B against the first stage until the ramp passes the
-* trip point, then turns over with it, so each crossing is one regenerative
-* edge of a few nanoseconds, and the keeper limits the current that flows
-* while a slow ramp crosses. At 1.2 V the thick-oxide devices meet in weak
-* inversion, so neither stage draws more than tens of nanoamperes at tt.
-.subckt monostable_detector DONE DONE_B A VDD VSS VBN VBP SUB wn=0.3u wp=0.3u l=1u lp=0.45u
-* first stage: the NMOS sets the rising trip point and its mismatch
+* Ramp detector: two thick-oxide inverters. At 1.2 V their devices meet in
+* weak inversion, so neither stage draws more than tens of nanoamperes at
+* tt while a slow ramp crosses, and the second turns the first stage's slow
+* swing into one edge of a few nanoseconds for the minimum logic.
+.subckt monostable_detector DONE DONE_B A VDD VSS SUB wn=0.3u l=1u lp=2u
+* First stage. The NMOS sets the rising trip point and its mismatch. The
+* PMOS is weak, because it conducts into the NMOS for as long as the ramp
+* climbs on from the trip point towards VDD.
 XMN1 DONE_B A VSS SUB sg13_hv_nmos w={wn} l={l} as={wn*0.4u} ad={wn*0.4u} ps={2*(wn+0.4u)} pd={2*(wn+0.4u)}
-XMP1 DONE_B A VDD VDD sg13_hv_pmos w={wp} l={lp} as={wp*0.4u} ad={wp*0.4u} ps={2*(wp+0.4u)} pd={2*(wp+0.4u)}
-* second stage drives minimum logic
-XMN2 DONE DONE_B VSS SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-XMP2 DONE DONE_B VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
-* keeper, 25 nA each way
-XMKP DONE_B DONE KEEP_P VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMUP KEEP_P VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKN DONE_B DONE KEEP_N SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMUN KEEP_N VBN VSS SUB sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1 DONE_B A VDD VDD sg13_hv_pmos w=0.15u l={lp} as=0.06p ad=0.06p ps=1.1u pd=1.1u
+* second stage drives two or three minimum gates
+XMN2 DONE DONE_B VSS SUB sg13_hv_nmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMP2 DONE DONE_B VDD VDD sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 .ends monostable_detector
+
+
+* Thick-oxide gates for the detectors' outputs. At 1.2 V their devices meet
+* in weak inversion, so a slow input draws tens of nanoamperes, and with a
+* full input they switch their few femtofarads in about a nanosecond.
+.subckt monostable_detector_inverter Y A VDD VSS SUB
+XMP Y A VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMN Y A VSS SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+.ends monostable_detector_inverter
+
+
+.subckt monostable_detector_nor2 Y A B VDD VSS SUB
+XMPA MID A VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMPB Y B MID VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMNA Y A VSS SUB sg13_hv_nmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMNB Y B VSS SUB sg13_hv_nmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+.ends monostable_detector_nor2
+
+
+* Y = not ((A1 or A2) and B)
+.subckt monostable_detector_oai21 Y A1 A2 B VDD VSS SUB
+XMPA1 MIDP A1 VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMPA2 Y A2 MIDP VDD sg13_hv_pmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMPB Y B VDD VDD sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMNA1 Y A1 MIDN SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMNA2 Y A2 MIDN SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMNB MIDN B VSS SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+.ends monostable_detector_oai21
+
+
+.subckt monostable_detector_nand3 Y A B C VDD VSS SUB
+XMPA Y A VDD VDD sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMPB Y B VDD VDD sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMPC Y C VDD VDD sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMNA Y A MID1 SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMNB MID1 B MID2 SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+XMNC MID2 C VSS SUB sg13_hv_nmos w=0.3u l=0.45u as=0.12p ad=0.12p ps=1.4u pd=1.4u
+.ends monostable_detector_nand3
 
 
 * minimum logic: every input here has a fast edge
@@ -126,15 +160,6 @@ XMNB Y B VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98
 .ends monostable_nor2
 
 
-* Y = not ((A1 or A2) and B)
-.subckt monostable_oai21 Y A1 A2 B VDD VSS SUB
-XMPA1 MIDP A1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMPA2 Y A2 MIDP VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMPB Y B VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNA1 Y A1 MIDN SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNA2 Y A2 MIDN SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XMNB MIDN B VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-.ends monostable_oai21
 
 
 .subckt monostable_nand3 Y A B C VDD VSS SUB
