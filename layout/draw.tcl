@@ -97,11 +97,12 @@ proc draw::vertical {x y1 y2 {net ""}} {
 proc draw::mos {name rownumber x yc {flip 0}} {
     variable sizes
     variable device
-    lassign [dict get $sizes $name] model w l nf
+    lassign [dict get $sizes $name] model w l nf split
     set finger [expr {$w / double($nf)}]
     box values [snap $x]um 0um [snap $x]um 0um
     magic::gencell sg13g2::$model $name w $finger l $l nf $nf m 1 \
-        topc [expr {!$flip}] botc $flip guard 0 gate_ring 0 conn_gates [expr {$nf > 1}] \
+        topc [expr {!$flip}] botc $flip guard 0 gate_ring 0 \
+        conn_gates [expr {$nf > 1 && $split ne "split"}] \
         viasrc 0 viadrn 0 viagate 0 doports 1
 
     # Read the generated cell
@@ -111,6 +112,8 @@ proc draw::mos {name rownumber x yc {flip 0}} {
     lassign [box values] left bottom right top
     if {$nf == 1} {
         set names {D S G}
+    } elseif {$split eq "split"} {
+        set names {D0 S1 G0}
     } else {
         set names {D0 S1 G}
     }
@@ -132,9 +135,13 @@ proc draw::mos {name rownumber x yc {flip 0}} {
     set pitch [expr {[lindex $second 0] - $first}]
     set even {}
     set odd {}
+    set contacts {}
+    set gates {}
     for {set k 0} {$k <= $nf} {incr k} {
         set xc [expr {$origin + $first + $k * $pitch}]
         if {$k % 2} {lappend odd $xc} else {lappend even $xc}
+        lappend contacts $xc
+        if {$k < $nf} {lappend gates [expr {$xc + 0.5 * $pitch}]}
     }
     set middle [expr {$nf / 2}]
     dict set device($name) row $rownumber
@@ -151,6 +158,9 @@ proc draw::mos {name rownumber x yc {flip 0}} {
     dict set device($name) escape 0.75
     dict set device($name) drop 0.0
     dict set device($name) shift 0.0
+    dict set device($name) gshift 0.0
+    dict set device($name) contacts $contacts
+    dict set device($name) gates $gates
 }
 
 # Place a row of devices left to right
@@ -207,7 +217,12 @@ proc draw::tracky {number index} {
 #   DEV.G        gate: up, or down to any channel below on a flipped device
 #   DEV.Ev DEV.Ov  down through a via on the contact of a flipped device,
 #                moved sideways by the device's shift
-#   DEV.Eu DEV.Ou  up through a via on the contact of an upright device
+#   DEV.Eu DEV.Ou  up through a via on the contact of an upright device,
+#                moved sideways by the device's shift
+#   DEV.Gk       gate of finger k of a device drawn with split gates
+#   DEV.Ew DEV.Ow  through a via beside the contact on the side away from
+#                the gate, then across the device to the channel its gate faces
+#   DEV.Ck DEV.Cku DEV.Ckv DEV.Ckw  contact k alone, as E, Eu, Ev or Ew
 #   DEV.Gl       gate of a flipped device, led down by its drop and left by
 #                its escape distance, then down to any channel below
 #   TAP.T        tap strip, down
@@ -220,25 +235,45 @@ proc draw::stub {name terminal number yt} {
     set down [expr {$number == $rownumber - 1}]
     set up [expr {$number == $rownumber}]
     set xs {}
+
+    # Pick the gate and the contacts that the terminal names
+    if {[dict exists $info G]} {set gate [dict get $info G]}
+    if {[regexp {^G([0-9]+)$} $kind -> index]} {
+        set gate [lindex [dict get $info gates] $index]
+        set kind G
+    }
+    if {[regexp {^C([0-9]+)(.?)$} $kind -> index way]} {
+        set listed [list [lindex [dict get $info contacts] $index]]
+        set kind E$way
+    } elseif {[string index $kind 0] in {E O}} {
+        set listed [dict get $info [string index $kind 0]]
+        if {$kind eq "Ow"} {set kind Ew}
+    }
     switch -- $kind {
         G {
-            set x [dict get $info G]
+            # A gate's via may be moved sideways by the device's gshift, clear
+            # of a stub on the contact beside it
+            set x $gate
+            set xv [expr {$x + ([dict exists $info gshift] ? [dict get $info gshift] : 0.0)}]
             set yg [dict get $info yg]
             if {!$flip && $up} {
                 set ya [expr {$yg + 0.45}]
                 rect m1 [expr {$x - 0.11}] $yg [expr {$x + 0.11}] [expr {$ya + 0.15}]
-                via1 $x $ya
-                wire m2 $name [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+                if {$xv != $x} {
+                    rect m1 [expr {min($x, $xv) - 0.11}] [expr {$ya - 0.15}] [expr {max($x, $xv) + 0.11}] [expr {$ya + 0.15}]
+                }
+                via1 $xv $ya
+                wire m2 $name [expr {$xv - 0.1}] [expr {$ya - 0.15}] [expr {$xv + 0.1}] [expr {$yt + 0.15}]
             } elseif {$flip && $number < $rownumber} {
                 set ya [expr {$yg - 0.07}]
-                rect m1 [expr {$x - 0.13}] [expr {$yg - 0.3}] [expr {$x + 0.13}] [expr {$yg + 0.08}]
-                via1 $x $ya
-                wire m2 $name [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$ya + 0.15}]
+                rect m1 [expr {min($x, $xv) - 0.13}] [expr {$yg - 0.3}] [expr {max($x, $xv) + 0.13}] [expr {$yg + 0.08}]
+                via1 $xv $ya
+                wire m2 $name [expr {$xv - 0.1}] [expr {$yt - 0.15}] [expr {$xv + 0.1}] [expr {$ya + 0.15}]
             } else {
                 error "$name: gate of $part does not reach channel $number"
             }
-            via2 $x $yt
-            lappend xs $x
+            via2 $xv $yt
+            lappend xs $xv
         }
         Gl {
             if {!$flip || $number >= $rownumber} {error "$name: $terminal must lead down"}
@@ -267,9 +302,15 @@ proc draw::stub {name terminal number yt} {
         Eu - Ou {
             if {$flip || !$up} {error "$name: $terminal must lead up from an upright device"}
             set yc [dict get $info yc]
-            foreach x [dict get $info [string index $kind 0]] {
+            set shift [dict get $info shift]
+            foreach contact $listed {
+                set x [expr {$contact + $shift}]
                 via1h $x $yc
-                rect m1 [expr {$x - 0.13}] [expr {$yc - 0.3}] [expr {$x + 0.13}] $yc
+                if {$x == $contact} {
+                    rect m1 [expr {$x - 0.13}] [expr {$yc - 0.3}] [expr {$x + 0.13}] $yc
+                } else {
+                    rect m1 [expr {min($x, $contact) - 0.15}] [expr {$yc - 0.08}] [expr {max($x, $contact) + 0.15}] [expr {$yc + 0.08}]
+                }
                 wire m2 $name [expr {$x - 0.1}] $yc [expr {$x + 0.1}] [expr {$yt + 0.15}]
                 via2 $x $yt
                 lappend xs $x
@@ -279,11 +320,37 @@ proc draw::stub {name terminal number yt} {
             if {!$flip || !$down} {error "$name: $terminal must lead down from a flipped device"}
             set yc [dict get $info yc]
             set shift [dict get $info shift]
-            foreach contact [dict get $info [string index $kind 0]] {
+            foreach contact $listed {
                 set x [expr {$contact + $shift}]
                 via1h $x $yc
                 rect m1 [expr {min($x, $contact) - 0.15}] [expr {$yc - 0.08}] [expr {max($x, $contact) + 0.13}] [expr {$yc + 0.08}]
+                if {$x == $contact && [dict get $info half] < 0.25} {
+                    rect m1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$yc + 0.3}]
+                }
                 wire m2 $name [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] $yc
+                via2 $x $yt
+                lappend xs $x
+            }
+        }
+        Ew {
+            # The via sits beside the contact on the side away from the gate,
+            # and Metal2 crosses the device, clear of a wide gate pad
+            set yc [dict get $info yc]
+            if {!$flip && $up} {
+                set ya [expr {$yc - 0.45}]
+            } elseif {$flip && $down} {
+                set ya [expr {$yc + 0.45}]
+            } else {
+                error "$name: $terminal does not reach channel $number"
+            }
+            foreach x $listed {
+                if {$flip} {
+                    rect m1 [expr {$x - 0.11}] [expr {$yc - 0.08}] [expr {$x + 0.11}] [expr {$ya + 0.15}]
+                } else {
+                    rect m1 [expr {$x - 0.11}] [expr {$ya - 0.15}] [expr {$x + 0.11}] [expr {$yc + 0.08}]
+                }
+                via1 $x $ya
+                wire m2 $name [expr {$x - 0.1}] [expr {min($ya, $yt) - 0.15}] [expr {$x + 0.1}] [expr {max($ya, $yt) + 0.15}]
                 via2 $x $yt
                 lappend xs $x
             }
@@ -292,7 +359,7 @@ proc draw::stub {name terminal number yt} {
             set yc [dict get $info yc]
             if {!$flip && $down} {
                 set ya [dict get $::draw::row($rownumber) access]
-                foreach x [dict get $info $kind] {
+                foreach x $listed {
                     rect m1 [expr {$x - 0.11}] [expr {$ya - 0.15}] [expr {$x + 0.11}] $yc
                     via1 $x $ya
                     wire m2 $name [expr {$x - 0.1}] [expr {$yt - 0.15}] [expr {$x + 0.1}] [expr {$ya + 0.15}]
@@ -301,7 +368,7 @@ proc draw::stub {name terminal number yt} {
                 }
             } elseif {$flip && $up} {
                 set ya [dict get $info up]
-                foreach x [dict get $info $kind] {
+                foreach x $listed {
                     rect m1 [expr {$x - 0.11}] $yc [expr {$x + 0.11}] [expr {$ya + 0.15}]
                     via1 $x $ya
                     wire m2 $name [expr {$x - 0.1}] [expr {$ya - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
