@@ -64,12 +64,15 @@ XMUC1 MID31 VBP VDD VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMUC2 MID32 VBP MID31 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUC3 MID33 VBP MID32 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMUC4 RAMP VBP MID33 VDD sg13_lv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 8.7 fF, about two thirds of the ramp with the detector's gate and wire
-XC RAMP VSS cap_cmim w=2.35u l=2.35u
+* 6.6 fF, about two thirds of the ramp with the detector's gate and wire
+XC RAMP VSS cap_cmim w=2.05u l=2.05u
 * Reset while the trigger lasts, minimum: it empties the ramp in about
 * 2 ns, gently enough that the units' gates kick VBP by a few millivolts.
 XMR RAMP RESET VSS SUB sg13_lv_nmos w=0.15u l=0.13u as=0.05p ad=0.05p ps=0.98u pd=0.98u
-XH DONE DONE_B RAMP VDD VSS SUB monostable_detector wn=0.6u
+* PMOS-led detector: its trip point, near 0.7 V, falls at the slow corner
+* where the cmim is largest, and its share of the ramp's spread over the
+* corners is a fifth smaller than an NMOS-led one's
+XH DONE DONE_B RAMP VDD VSS SUB monostable_detector wn=0.15u l=2u wp=0.6u lp=0.45u
 .ends monostable_pulse_timer
 
 
@@ -95,12 +98,12 @@ XHW WAITED WAITED_B RAMP VDD VSS SUB monostable_detector wn=1.5u l=0.45u
 * weak inversion, so neither stage draws more than tens of nanoamperes at
 * tt while a slow ramp crosses, and the second turns the first stage's slow
 * swing into one edge of a few nanoseconds for the minimum logic.
-.subckt monostable_detector DONE DONE_B A VDD VSS SUB wn=0.3u l=1u lp=2u
+.subckt monostable_detector DONE DONE_B A VDD VSS SUB wn=0.3u l=1u wp=0.15u lp=2u
 * First stage. The NMOS sets the rising trip point and its mismatch. The
 * PMOS is weak, because it conducts into the NMOS for as long as the ramp
 * climbs on from the trip point towards VDD.
 XMN1 DONE_B A VSS SUB sg13_hv_nmos w={wn} l={l} as={wn*0.4u} ad={wn*0.4u} ps={2*(wn+0.4u)} pd={2*(wn+0.4u)}
-XMP1 DONE_B A VDD VDD sg13_hv_pmos w=0.15u l={lp} as=0.06p ad=0.06p ps=1.1u pd=1.1u
+XMP1 DONE_B A VDD VDD sg13_hv_pmos w={wp} l={lp} as={wp*0.4u} ad={wp*0.4u} ps={2*(wp+0.4u)} pd={2*(wp+0.4u)}
 * second stage drives two or three minimum gates
 XMN2 DONE DONE_B VSS SUB sg13_hv_nmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
 XMP2 DONE DONE_B VDD VDD sg13_hv_pmos w=0.15u l=0.45u as=0.06p ad=0.06p ps=1.1u pd=1.1u
