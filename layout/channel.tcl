@@ -198,8 +198,10 @@ if {$xdumpi > $xmonostable - 0.6} {error "channel: the monostable covers the gap
 
 # Levels 0 to 2 run only east of the inverters, from level 3 up the lines
 # cross them, and six levels from the first that clears the monostable
-# carry the lines that cross it, on Metal3 and on Metal5 above
-set base [up [expr {[metaltop comparator] + $clear}]]
+# carry the lines that cross it, on Metal3 and on Metal5 above. The levels
+# start where both the comparator and, three levels lower, the inverters
+# are cleared.
+set base [up [expr {max([metaltop comparator] + $clear, [metaltop controls] + $clear - 3 * $pitch)}]]
 if {[above [metaltop controls]] > 3} {error "channel: the inverters stand above level 3"}
 set mono [expr {max(5, [above [metaltop monostable m3]])}]
 proc high {index} { level [expr {$::mono + $index}] }

@@ -7,16 +7,16 @@
 # FIREN is the trigger's NMOS stack, FIREP its three PMOS in parallel,
 # ACTP, BUSYPA and the NMOS beside them are the pairs of the NOR and OAI
 # gates, RMN2 and RMP2 the second stages of the recovery and phase
-# detectors side by side. RMP1 is the first PMOS of both detectors, RMK the
-# sink's four units as two fingers.
+# detectors side by side, and RMP1 the first PMOS of both. RMK is the
+# sink's four units as two fingers, WMN1 the phase detector's first NMOS.
 # name    model          w (um, total)  l (um)  fingers drawn
 set sizes {
     PUA    {sg13_lv_pmos  4     2     4}
     PUB    {sg13_lv_pmos  4     2     4}
     PUC    {sg13_lv_pmos  4     2     4}
     PMR    {sg13_lv_nmos  0.15  0.13  1}
-    PMN1   {sg13_hv_nmos  0.6   1     1}
-    PMP1   {sg13_hv_pmos  0.15  2     1}
+    PMN1   {sg13_hv_nmos  0.15  2     1}
+    PMP1   {sg13_hv_pmos  0.6   0.45  1}
     PMN2   {sg13_hv_nmos  0.15  0.45  1}
     PMP2   {sg13_hv_pmos  0.15  0.45  1}
     FIREN  {sg13_hv_nmos  0.9   0.45  3  split}
@@ -54,8 +54,8 @@ set sizes {
     APB    {sg13_lv_pmos  0.3   0.13  1}
 }
 
-# MIM sides (um): the pulse ramp's 8.7 fF and the recovery ramp's 2.3 fF
-set pulsecap 2.35
+# MIM sides (um): the pulse ramp's 6.6 fF and the recovery ramp's 2.3 fF
+set pulsecap 2.05
 set recovercap 1.2
 
 set here [file dirname [info script]]
@@ -74,7 +74,7 @@ load core
 # band the NMOS row faces the PMOS row across one channel, which holds every
 # net of the band; sources drop on Metal1 to the rails.
 # Channels: 0 VSS rail, 1 lower band, 2 VDD rail, 3 upper band, 4 VSS rail.
-set tracks {0 1 1 6 2 1 3 9 4 1}
+set tracks {0 1 1 6 2 1 3 8 4 1}
 proc channel {number first} {
     set draw::channel($number) [dict create base [expr {$first - 0.35}]]
     expr {$first + ([dict get $::tracks $number] - 1) * $draw::track}
@@ -103,7 +103,7 @@ set ysubtop [expr {$yvsstop + 0.45}]
 # Row 2, flipped: the trigger's PMOS, then strings A and B with the
 # detector's first PMOS between their ramp ends
 foreach {name x} {
-    FIREP 0.3  FIREIP 4.16  PUA 5.25  PMP1 15.34  PUB 18.97
+    FIREP 0.3  FIREIP 4.16  PUA 5.25  PMP1 15.34  PUB 17.4
 } {
     draw::mos $name 2 $x $yc2 1
 }
@@ -113,11 +113,13 @@ cells::stack PUB
 # Row 1, upright: the trigger's NMOS under its PMOS, pulse string C in a
 # well of its own joined to the PMOS well above, the reset device and the
 # detector, whose second PMOS also sits here
+# The trigger's NMOS sits 30 nm west of its PMOS, so its drain stub keeps
+# clear of the PMOS's first gate stub
 cells::align FIREN 1 $yc1 0 0 FIREP 0
 cells::slide FIREN -0.03
 cells::align FIREIN 1 $yc1 0 0 FIREIP 0
 foreach {name x} {
-    PUC 6.25  PMR 17.0  PMN1 18.57  PMN2 20.55  PMP2 22.36
+    PUC 6.25  PMR 17.0  PMN1 18.57  PMN2 21.61  PMP2 23.42
 } {
     draw::mos $name 1 $x $yc1
 }
@@ -163,8 +165,9 @@ foreach name [dict keys $sizes] {
 }
 set width [draw::snap [expr {$width + 0.3}]]
 
-# Move the gate vias of minimum devices off the drain stub beside them, and
-# lead the recovery reset's gate east of its two stubs
+# Move the gate vias of minimum devices off the drain stub beside them; the
+# pulse detector's PMOS meets the ramp on the via of string C's end, and
+# the recovery reset's gate drops over its contact on the sink jumper
 dict set draw::device(PMR) gshift 0.3
 foreach name {FIREIN FIREIP DGNA DGPA DGNB DGPB DGNC DGPC DN DP EN EP ANA APA} {
     dict set draw::device($name) gshift 0.2
@@ -172,8 +175,8 @@ foreach name {FIREIN FIREIP DGNA DGPA DGNB DGPB DGNC DGPC DN DP EN EP ANA APA} {
 foreach name {ANB APB} {
     dict set draw::device($name) gshift -0.2
 }
+dict set draw::device(PMP1) gshift [expr {[dict get $draw::device(PUC) O] - [dict get $draw::device(PMP1) G]}]
 dict set draw::device(RMR) gshift [expr {[lindex [dict get $draw::device(RMR) contacts] 0] - [dict get $draw::device(RMR) G]}]
-dict set draw::device(PMP1) gshift [expr {[lindex [dict get $draw::device(PMR) contacts] 0] - [dict get $draw::device(PMP1) G]}]
 
 puts "monostable: drawing rails and wells"
 
@@ -219,12 +222,14 @@ foreach {name kind} {
     cells::drop $name $kind [expr {$yvsstop - 0.15}]
 }
 
-# Series nodes of the minimum gates on Metal1 jumpers, and the OAI's
-# middle node bridged over its output
+# Short joins on Metal1: the minimum gates' series nodes, the sink and the
+# pulse reset's drain on jumpers, the recovery detectors' first gates in
+# pairs, and the OAI's middle node bridged over its output
 cells::jumper DGNA.C1 DGNB.C0
 cells::jumper DGNB.C1 DGNC.C0
 cells::jumper APA.C1 APB.C0
 cells::jumper RMK.C2 RMR.C0
+cells::jumper PUC.C4 PMR.C0
 cells::gates RMP1.G0 RMP1.G1
 cells::gates RMN1.G WMN1.G0
 cells::bridge BUSYN.C0 BUSYN.C2
@@ -283,17 +288,17 @@ set VBP [draw::net VBP {
 set VBN [draw::net VBN {3 0 {RMK.G0}}]
 
 # Pulse timer: the ramp on one short trunk with quiet tracks beside it
-draw::net PULSE_RAMP {1 2 {PUA.Ov PUC.Ou PMR.C0u PMP1.G PMN1.G PUB.Ev}} {} \
+draw::net PULSE_RAMP {1 2 {PUA.Ov PUC.Ou PMP1.G PMN1.G PUB.Ev}} {} \
     [list [list $xpulse 1 $ypulse]]
-draw::net PULSE_DONE_B {1 5 {PMP1.Ow PMN1.Ou PMN2.G PMP2.G}}
+draw::net PULSE_DONE_B {1 5 {PMP1.Ow PMN1.Ow PMN2.G PMP2.G}}
 draw::net PULSE_DONE {1 3 {PMN2.Ow PMP2.C1w} 3 4 {ACTP.G0 ACTN.G0 BUSYPA.G1 BUSYN.G1}} {{24.6 1 3}}
 
 # Trigger
 set COMP [draw::net COMP {1 0 {FIREN.G0 FIREP.G0}}]
-set DUMP_EN [draw::net DUMP_EN {1 1 {FIREN.G1 FIREP.G1} 3 7 {DGPB.G DGNB.G}} {{12.0 1 3}}]
+set DUMP_EN [draw::net DUMP_EN {1 2 {FIREN.G1 FIREP.G1} 3 6 {DGPB.G DGNB.G}} {{1.3 1 3}}]
 draw::net FIRE_B {
     1 3 {FIREN.C0u FIREP.C1w FIREP.C3w FIREIN.G FIREIP.G}
-    3 6 {BUSYPB.G BUSYN.G2}
+    3 5 {BUSYPB.G BUSYN.G2}
 } {{12.6 1 3}}
 draw::net FIRE {1 0 {FIREIN.Eu FIREIP.Ev PMR.G}}
 
@@ -312,11 +317,11 @@ draw::net WAITED {3 0 {RMP2.C2w RMN2.C2w WAITP.G WAITN.G}}
 # Phase logic
 draw::net WAIT_B {3 3 {WAITP.Ew WAITN.Ew DGPC.G DGNC.G APB.G ANB.G}}
 draw::net ACTIVE {3 0 {ACTP.C2w ACTN.C0w ACTN.C2w DGPA.G DGNA.G}}
-draw::net BUSY {3 8 {BUSYPA.C0w BUSYPB.Ow BUSYN.C1v RMR.G APA.G ANA.G}}
+draw::net BUSY {3 7 {BUSYPA.C0w BUSYPB.Ow BUSYN.C1v RMR.G APA.G ANA.G}}
 draw::net D_B {3 1 {DGPA.Eu DGPB.Eu DGPC.Eu DGNA.Ev DP.G DN.G EP.G EN.G}}
-set PHI_D [draw::net PHI_D {3 6 {DP.Eu DN.Ev}} {{26.4 3}}]
+set PHI_D [draw::net PHI_D {3 5 {DP.Eu DN.Ev}} {{26.4 3}}]
 set PHI_A [draw::net PHI_A {3 2 {APB.Ou ANA.Ev ANB.Ov}} {{30.0 3}}]
-set EVENT [draw::net EVENT {3 7 {EP.Eu EN.Ev}}]
+set EVENT [draw::net EVENT {3 6 {EP.Eu EN.Ev}}]
 
 puts "monostable: labelling ports"
 cells::report monostable
