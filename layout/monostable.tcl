@@ -166,8 +166,10 @@ foreach name [dict keys $sizes] {
 set width [draw::snap [expr {$width + 0.3}]]
 
 # Move the gate vias of minimum devices off the drain stub beside them; the
-# pulse detector's PMOS meets the ramp on the via of string C's end, and
-# the recovery reset's gate drops over its contact on the sink jumper
+# pulse detector's PMOS meets the ramp on the via of string C's end, the
+# detectors' long gates reach their ramps from the ends that keep the
+# trunks shortest, and the recovery reset's gate drops over its contact on
+# the sink jumper
 dict set draw::device(PMR) gshift 0.3
 foreach name {FIREIN FIREIP DGNA DGPA DGNB DGPB DGNC DGPC DN DP EN EP ANA APA} {
     dict set draw::device($name) gshift 0.2
@@ -176,6 +178,8 @@ foreach name {ANB APB} {
     dict set draw::device($name) gshift -0.2
 }
 dict set draw::device(PMP1) gshift [expr {[dict get $draw::device(PUC) O] - [dict get $draw::device(PMP1) G]}]
+dict set draw::device(PMN1) gshift -0.9
+dict set draw::device(RMP1) gshift [expr {[dict get $draw::device(RMN1) G] + 0.45 - [lindex [dict get $draw::device(RMP1) gates] 1]}]
 dict set draw::device(RMR) gshift [expr {[lindex [dict get $draw::device(RMR) contacts] 0] - [dict get $draw::device(RMR) G]}]
 
 puts "monostable: drawing rails and wells"
@@ -232,6 +236,41 @@ cells::jumper RMK.C2 RMR.C0
 cells::jumper PUC.C4 PMR.C0
 cells::gates RMP1.G0 RMP1.G1
 cells::gates RMN1.G WMN1.G0
+
+# The recovery string's end and the reset device's drain join those gate
+# bridges on Metal1, each with a jog clear of the gate pad beside it, so
+# that only one stub from each row reaches the ramp's trunk
+foreach {name index gate} {RU 2 RMP1.G0  RMR 1 RMN1.G} {
+    set info $draw::device($name)
+    set x [lindex [dict get $info contacts] $index]
+    set yc [dict get $info yc]
+    lassign [split $gate .] other kind
+    set target [dict get $draw::device($other) yg]
+    set xg [expr {$kind eq "G" ? [dict get $draw::device($other) G] : [lindex [dict get $draw::device($other) gates] 0]}]
+    if {[dict get $info flip]} {
+        set yb [expr {min($target, [dict get $draw::device(WMN1) yg]) - 0.45}]
+        set xj [expr {$x + 0.25}]
+    } else {
+        set yb [expr {max($target, [dict get $draw::device(RMP1) yg]) + 0.45}]
+        set xj [expr {$x + 0.43}]
+    }
+    draw::rect m1 [expr {$x - 0.13}] [expr {$yc - 0.08}] [expr {$xj + 0.11}] [expr {$yc + 0.08}]
+    draw::rect m1 [expr {$xj - 0.11}] [expr {min($yc, $yb) - 0.08}] [expr {$xj + 0.11}] [expr {max($yc, $yb) + 0.08}]
+    draw::rect m1 [expr {$xj - 0.11}] [expr {$yb - 0.08}] [expr {$xg + 0.11}] [expr {$yb + 0.08}]
+}
+
+# The ends of pulse strings A and B join the detector's PMOS gate on a
+# Metal1 comb under row 2, below the strings' gate bars
+set yb [expr {$yc2 - 1.2}]
+set xa [expr {[dict get $draw::device(PUA) O] + 0.3}]
+set xb [expr {[dict get $draw::device(PUB) E] - 0.3}]
+set xg [dict get $draw::device(PMP1) G]
+draw::rect m1 [expr {[dict get $draw::device(PUA) O] - 0.13}] [expr {$yc2 - 0.43}] [expr {$xa + 0.11}] [expr {$yc2 + 0.08}]
+draw::rect m1 [expr {$xb - 0.11}] [expr {$yc2 - 0.43}] [expr {[dict get $draw::device(PUB) E] + 0.13}] [expr {$yc2 + 0.08}]
+foreach {x top} [list $xa $yc2 $xb $yc2 $xg [dict get $draw::device(PMP1) yg]] {
+    draw::rect m1 [expr {$x - 0.11}] [expr {$yb - 0.08}] [expr {$x + 0.11}] [expr {$top + 0.08}]
+}
+draw::rect m1 [expr {$xa - 0.11}] [expr {$yb - 0.08}] [expr {$xb + 0.11}] [expr {$yb + 0.08}]
 cells::bridge BUSYN.C0 BUSYN.C2
 foreach {name index} {FIREN 1 FIREN 2 ACTP 1 BUSYPA 1} {
     cells::patch $name $index
@@ -260,7 +299,7 @@ cells::mim $xp $yp $pulsecap
 cells::tab $xp $yp $pulsecap
 set ypulseplate [expr {$yp + $plate / 2.0}]
 set plate [expr {$recovercap + 1.2}]
-set xrecover 8.3
+set xrecover 8.8
 set yrecover [expr {[y 3 2] + 0.6}]
 set xr [expr {$xrecover - 1.6 - $plate}]
 set yr [expr {$yrecover - $plate / 2.0}]
@@ -288,7 +327,7 @@ set VBP [draw::net VBP {
 set VBN [draw::net VBN {3 0 {RMK.G0}}]
 
 # Pulse timer: the ramp on one short trunk with quiet tracks beside it
-draw::net PULSE_RAMP {1 2 {PUA.Ov PUC.Ou PMP1.G PMN1.G PUB.Ev}} {} \
+draw::net PULSE_RAMP {1 2 {PUC.Ou PMP1.G PMN1.G}} {} \
     [list [list $xpulse 1 $ypulse]]
 draw::net PULSE_DONE_B {1 5 {PMP1.Ow PMN1.Ow PMN2.G PMP2.G}}
 draw::net PULSE_DONE {1 3 {PMN2.Ow PMP2.C1w} 3 4 {ACTP.G0 ACTN.G0 BUSYPA.G1 BUSYN.G1}} {{24.6 1 3}}
@@ -303,7 +342,7 @@ draw::net FIRE_B {
 draw::net FIRE {1 0 {FIREIN.Eu FIREIP.Ev PMR.G}}
 
 # Recovery timer: the ramp on one short trunk, the sink beside it
-draw::net RECOVER_RAMP {3 2 {RU.Ou RMR.C1v RMN1.G RMP1.G1}} {} \
+draw::net RECOVER_RAMP {3 2 {RMN1.G RMP1.G1}} {} \
     [list [list $xrecover 3 $yrecover]]
 draw::net SINK {3 4 {RMK.C0v RMK.C2v}}
 draw::net RECOVER_DONE_B {3 0 {RMP1.C0w RMN1.Ew RMP2.G0 RMN2.G0}}

@@ -74,7 +74,7 @@ The width is exactly 100 um and the height 99.17 um. The core sits on the six le
 
 ## Results
 
-`signoff run signoff/channel.toml` ends in SIGNOFF PASS: DRC, LVS and extraction pass, and so do channel_residual at the three corners, channel_width and channel_height. The extracted wiring is 721.3 fF in all.
+`signoff run signoff/channel.toml` ends in SIGNOFF PASS: DRC, LVS and extraction pass, and so do channel_residual at the three corners, channel_width and channel_height. The extracted wiring is 720.4 fF in all.
 
 | channel_residual (pA) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -90,8 +90,8 @@ The ff_hot figures depend on details that carry no signal during a dark write. W
 | OUT | 28.34 (core) + 1.28 (INP) | 38.23 |
 | N | 12.46 | 12.46 |
 | G | 28.46 | 28.46 |
-| Pulse ramp | 4.17 | 4.17 |
-| Recovery ramp | 6.09 | 6.09 |
+| Pulse ramp | 3.92 | 3.92 |
+| Recovery ramp | 4.96 | 4.96 |
 | COMP | 1.56 + 2.11 | 4.74 |
 | PHI_D | 15.05 + 2.85 | 21.78 |
 | PHI_A | 15.29 + 4.44 | 24.58 |
