@@ -14,17 +14,14 @@ proc cells::stack {name} {
 }
 
 # Place a row of devices left to right, flipped or upright; a number among
-# the names adds that much space, and a name ending in ^ turns that device
-# the other way
+# the names adds that much space. Returns the x after the last gap.
 proc cells::place {rownumber yc x gap names {flip 0}} {
     foreach name $names {
         if {[string is double -strict $name]} {
             set x [expr {$x + $name}]
             continue
         }
-        set turned [expr {[string index $name end] eq "^"}]
-        set name [string trimright $name ^]
-        draw::mos $name $rownumber $x $yc [expr {$flip != $turned}]
+        draw::mos $name $rownumber $x $yc $flip
         set x [expr {[lindex [dict get $::draw::device($name) box] 2] + $gap}]
     }
     return $x
