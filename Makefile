@@ -2,10 +2,9 @@
 
 SIGNOFF ?= signoff
 LAYOUT := build/layout/core.gds
-# The whole channel's configuration is run by hand until it joins CI
 CONFIGS := $(filter-out %.limits.toml signoff/core.toml signoff/channel.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl typ corners mismatch test unit layout core curve arrival logic datasheet plots packets clean
+.PHONY: all rtl typ corners mismatch test unit layout core coupling curve arrival logic datasheet plots packets clean
 
 all: rtl
 
@@ -105,17 +104,34 @@ layout:
 	done
 	klayout -zz -rd gds=$(CHANNEL) -rd png=doc/channel_layout.png -r layout/render.py
 
-# Core layout and its sign-off: DRC, LVS, extraction and extracted benches
+# Every cell and the channel drawn, then the sign-off of the core and of the
+# channel: DRC, LVS, extraction and extracted benches
 core: layout
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) run signoff/channel.toml
 
-# What CI runs; the core's sign-off comes with the core
+# Coupling of the switching lines to IN, OUT, N and G in the channel's
+# extraction, which make core leaves in build/signoff/channel
+EXTRACTED := build/signoff/channel/netlists/channel.spice
+LINES := {PHI_D phi_d} {PHI_A phi_a} {EVENT event} {AZ azi} {AZ_B azb} \
+	{CLR clri} {CLR_B clrb} {SAMPLE samplei} {SAMPLE_B sampleb} \
+	{SLOW slowi} {SLOW_B slowb} {DUMP_EN dumpi}
+VICTIMS := {IN in signal} {OUT out signal} {N xcore_n held} {G xcore_xdark_g copier}
+COUPLING ?= doc/coupling.md
+
+coupling:
+	mkdir -p $(dir $(COUPLING))
+	tclsh scripts/coupling.tcl $(EXTRACTED) 1.2 "$(LINES)" "$(VICTIMS)" > $(COUPLING).new
+	mv $(COUPLING).new $(COUPLING)
+
+# What CI runs; the layouts' sign-off comes with them
 test: unit core
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
 	done
 	$(MAKE) plots
+	$(MAKE) coupling COUPLING=build/coupling.md
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
