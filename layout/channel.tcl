@@ -85,7 +85,7 @@ proc metaltop {block {layers m3,m4} {x1 ""} {x2 ""}} {
     expr {$dy + [lindex $found 3]}
 }
 
-# Routing levels, numbered from the one that clears the comparator, and the
+# Routing levels, numbered from the one that clears the bias, and the
 # first level that clears a height
 proc level {index} { draw::snap [expr {$::base + $index * $::pitch}] }
 proc up {value} { expr {ceil($value * 20.0 - 1e-6) / 20.0} }
@@ -133,77 +133,73 @@ proc rise {net block name y} {
     return $x
 }
 
-# Rise with a Metal4 jog just above the block, for a pin that sits too
-# close to a core pin's drop
-proc jog {net block name dx yjog y {vias 1}} {
-    lassign [at $block $name] x yp
-    set xt [expr {$x + $dx}]
-    draw::vertical $x $yp $yjog $net
-    draw::rect m4 [expr {min($x, $xt) - 0.15}] [expr {$yjog - 0.15}] [expr {max($x, $xt) + 0.15}] [expr {$yjog + 0.15}]
-    column $net $xt $yjog $y [expr {$vias ? [list $y] : {}}]
-    return $xt
-}
-
 cellname create channel
 load channel
 
 puts "channel: placing the blocks"
 
-# Foot strip, west to east: the bias with the control inverters on its east
-# end, the comparator and the monostable
+# Foot strip, west to east: the bias, the control inverters with the
+# comparator above them, and the monostable. The inverters stand east of
+# VTH's drop, so their inputs go straight down to the south edge.
 set width 100.0
 set xbias 0.5
 place bias $xbias $foot
 lassign [extent bias] x1 y1 xbiasend
 set xbiasend [expr {$xbias + $xbiasend}]
-
-# Small channel over the bias: the inverters' inputs run west to the edge,
-# VBC, VBNE and VBPE east to the gap before the comparator
-set small {}
-set y [up [expr {[metaltop bias] + $clear}]]
-for {set i 0} {$i < 6} {incr i} {
-    lappend small [draw::snap [expr {$y + $i * $pitch}]]
-}
-lassign $small t1 t2 t3 t4 t5 t6
-lassign [extent controls] x1 y1 xcontrols
-place controls [expr {$xbiasend - $xcontrols}] [up [expr {$t6 + 0.15 + 0.25}]]
-set xcontrols [lindex $origin(controls) 0]
-
-# The comparator sits between VTH's drop to the south edge and VSW's;
-# VREF drops between the bias and VTH
-lassign [extent monostable] x1 y1 xmono
-place monostable [expr {$width - $xmono}] $foot
-set xmonostable [lindex $origin(monostable) 0]
 set xvref [lindex [locate core VREF] 0]
 set xvth [lindex [locate core VTH] 0]
 set xvsw [lindex [locate core VSW] 0]
-place comparator [expr {$xvth + 0.94}] $foot
+if {$xvth < $xbiasend + 0.15} {error "channel: VTH's drop meets the bias"}
+place controls [expr {$xvth + 0.3}] $foot
+set xcontrols [lindex $origin(controls) 0]
+set xcontrolsend [expr {$xcontrols + [lindex [extent controls] 2]}]
+
+lassign [extent monostable] x1 y1 xmono
+place monostable [expr {$width - $xmono}] $foot
+set xmonostable [lindex $origin(monostable) 0]
+
+# Two tracks between the inverters and the comparator; the comparator sits
+# just above them, with INP 0.7 um west of VSW's drop
+set t0 [up [expr {[metaltop controls m3] + $clear}]]
+set t1 [draw::snap [expr {$t0 + $pitch}]]
+lassign [extent comparator m3] x1 ylow
+lassign [locate comparator INP] xinp
+place comparator [expr {$xvsw - 0.7 - $xinp}] [up [expr {$t1 + $clear - $ylow}]]
 set xcomparator [lindex $origin(comparator) 0]
 set east [expr {$xcomparator + [lindex [extent comparator] 2]}]
-if {$east > $xvsw - 0.5} {error "channel: the comparator reaches VSW's drop"}
 
-# Columns in the gaps beside the comparator; COMP keeps a micron from the
-# supplies beside it
-set xvbc 40.9
-set xwestvbne 41.6
-set xwestvbpe 42.3
-set xcomp 61.0
-set xvdde 62.2
-set xvbne 63.4
-set xvbpe 64.4
-set xdumpi 65.4
-set xdumpstep 48.75
+# Columns of the east gap, between the comparator and the monostable; COMP
+# keeps a micron from VSSE and from DUMPI's step
+set xvbne [expr {$xmonostable - 0.7}]
+set xvbpe [expr {$xmonostable - 1.4}]
+set xvdde [expr {$xmonostable - 2.1}]
+set xdumpi [expr {$xmonostable - 2.8}]
+set xcomp [expr {$xmonostable - 3.8}]
+set xvsse [expr {$xmonostable - 4.8}]
+if {$xvsse - 0.6 < $east} {error "channel: the comparator leaves no room for the east gap's columns"}
+
+# VBPE and VBNE drop to the comparator's west pins over the bias, which has
+# no Metal4 east of VREF
+set xwestvbpe [expr {$xvref + 0.8}]
+set xwestvbne [expr {$xvref + 1.5}]
+
+# Columns beside the inverters: their VDD at the west end, CLRI and CLRB
+# between the risers, VSW and VSS through gaps in the inverters' Metal4;
+# VSS also passes the comparator between its links and takes its substrate
+set xvddcontrols [expr {$xcontrols + 0.24}]
+set xclri [expr {([px controls AZB] + [px controls AZI]) / 2.0}]
+set xclrb [expr {([px controls AZI] + [px controls SAMPLEB]) / 2.0}]
+set xswitch [expr {$xcontrols + 6.38}]
+set xvsscontrols [expr {$xcontrols + 12.74}]
 set xshield 99.3
-if {$xdumpi > $xmonostable - 0.6} {error "channel: the monostable covers the gap's columns"}
 
-# Levels 0 to 2 run only east of the inverters, from level 3 up the lines
-# cross them, and six levels from the first that clears the monostable
-# carry the lines that cross it, on Metal3 and on Metal5 above. The levels
-# start where both the comparator and, three levels lower, the inverters
-# are cleared.
-set base [up [expr {max([metaltop comparator] + $clear, [metaltop controls] + $clear - 3 * $pitch)}]]
-if {[above [metaltop controls]] > 3} {error "channel: the inverters stand above level 3"}
-set mono [expr {max(5, [above [metaltop monostable m3]])}]
+# Levels from the first that clears the bias. Levels 0 to 3 end west of
+# the comparator; VTH, VBPE, VBNE and VSW cross it, from the first level
+# that clears it; six more levels carry the lines that cross the
+# monostable, on Metal3 and on Metal5 above.
+set base [up [expr {[metaltop bias m3] + $clear}]]
+set kcomp [expr {max(4, [above [metaltop comparator m3]])}]
+set mono [expr {max($kcomp + 4, [above [metaltop monostable m3]])}]
 proc high {index} { level [expr {$::mono + $index}] }
 foreach {x index} [list [lindex [locate core OUT] 0] 0 $xshield 1] {
     set reach [metaltop monostable m4 [expr {$x - 0.5}] [expr {$x + 0.5}]]
@@ -213,12 +209,12 @@ foreach {x index} [list [lindex [locate core OUT] 0] 0 $xshield 1] {
 # Core on top, its VDD rail clear of the highest track
 set ky [draw::snap [expr {[high 5] + 0.15 + 0.21 - 0.2}]]
 place core 0.0 $ky
-puts [format "channel: levels from %.2f, above the monostable from %.2f, the core at %.2f" \
-    $base [high 0] $ky]
+puts [format "channel: levels from %.2f, across the comparator from %.2f, above the monostable from %.2f, the core at %.2f" \
+    $base [level $kcomp] [high 0] $ky]
 
 puts "channel: wiring supplies"
 
-# Bias VSS up the west edge, bias VDD up through the small channel
+# Bias VSS up the west edge, bias VDD up from its rail between the PMOS rows
 set yvss [py core VSS]
 set yvdd [py core VDD]
 set ybiasvss [py bias VSS]
@@ -226,85 +222,90 @@ track VSS $ybiasvss 0.25 [expr {$xbias + 0.3}]
 column VSS 0.25 $ybiasvss $yvss [list $ybiasvss $yvss]
 column VDD 7.0 [py bias VDD] $yvdd [list [py bias VDD] $yvdd]
 
-# Control inverters' rails on columns at their two ends
-set x [expr {$xcontrols + 0.2}]
-column VSS $x [py controls VSS] $yvss [list [py controls VSS] $yvss]
-set x [expr {$xbiasend - 0.3}]
-column VDD $x [py controls VDD] $yvdd [list [py controls VDD] $yvdd]
+# Inverters' rails straight up to the core's
+column VDD $xvddcontrols [py controls VDD] $yvdd [list [py controls VDD] $yvdd]
+column VSS $xvsscontrols [py controls VSS] $yvss [list [py controls VSS] $yvss]
 
-# Substrate of the event blocks joined to the bias VSS rail on Metal1
-set ysub [py bias VSS]
-draw::rect m1 [expr {$xbiasend - 0.1}] [expr {$ysub - 0.15}] [expr {$xcomparator + 0.4}] [expr {$ysub + 0.15}]
-draw::rect m1 [expr {$east - 0.4}] [expr {$ysub - 0.15}] [expr {$xmonostable + 0.4}] [expr {$ysub + 0.15}]
+# Comparator substrate onto that VSS column through a via stack
+set ysub [py comparator SUB]
+draw::via1 $xvsscontrols $ysub
+draw::rect m2 [expr {$xvsscontrols - 0.3}] [expr {$ysub - 0.15}] [expr {$xvsscontrols + 0.3}] [expr {$ysub + 0.15}]
+draw::via2 $xvsscontrols $ysub
+draw::wire m3 VSS [expr {$xvsscontrols - 0.3}] [expr {$ysub - 0.15}] [expr {$xvsscontrols + 0.3}] [expr {$ysub + 0.15}]
+draw::via3 $xvsscontrols $ysub
 
-# Event supplies: VSSE straight across the gap, VDDE on a column
-track VSSE [py comparator VSS] [expr {$east - 0.25}] [expr {$xmonostable + 0.25}]
+# Monostable substrate joined to the inverters' VSS rail on Metal1
+set ysub [py monostable SUB]
+draw::rect m1 [expr {$xcontrolsend - 0.4}] [expr {$ysub - 0.15}] [expr {$xmonostable + 0.4}] [expr {$ysub + 0.15}]
+
+# Event supplies from the comparator's east end down to the monostable
+stub VSSE $xvsse [list $east [py comparator VSS]]
+column VSSE $xvsse [py monostable VSS] [py comparator VSS]
+stub VSSE $xvsse [list $xmonostable [py monostable VSS]]
 stub VDDE $xvdde [list $east [py comparator VDD]]
+column VDDE $xvdde [py monostable VDD] [py comparator VDD]
 stub VDDE $xvdde [list $xmonostable [py monostable VDD]]
-column VDDE $xvdde [py comparator VDD] [py monostable VDD]
 
 puts "channel: wiring the bias lines"
 
 # Core's bias lines
-set x [rise VBNC bias VBNC [level 0]]
-track VBNC [level 0] [descend VBNC VBNC [level 0]] $x
-set x [rise VBP bias VBP [level 3]]
-track VBP [level 3] $x [descend VBP VBP [level 3]]
-set x [lindex [at bias VBPC] 0]
-column VBPC $x [py bias VBPC] [high 5]
-upper VBPC [high 5] $x [px core VBPC]
-column VBPC [px core VBPC] [high 5] [expr {$ky + 0.3}]
+set x [rise VBPC bias VBPC [level 3]]
+track VBPC [level 3] $x [descend VBPC VBPC [level 3]]
+set x [rise VBNC bias VBNC [level $kcomp]]
+track VBNC [level $kcomp] [descend VBNC VBNC [level $kcomp]] $x
+set x [rise VBP bias VBP [high 0]]
+track VBP [high 0] $x [descend VBP VBP [high 0]]
 
-# VBC, VBNE and VBPE leave the bias under the inverters, so they run east
-# in the small channel and rise in the gap before the comparator
-track VBC $t1 [rise VBC bias VBC $t1] $xvbc
-column VBC $xvbc $t1 [level 0] [list $t1 [level 0]]
-track VBC [level 0] $xvbc [descend VBC VBC [level 0]]
+# VBC runs above SAMPLEI's level, so its drop ends above SAMPLEI's riser
+set x [rise VBC bias VBC [high 3]]
+track VBC [high 3] $x [descend VBC VBC [high 3]]
 
-track VBNE $t2 [rise VBNE bias VBNE $t2] $xwestvbne
-column VBNE $xwestvbne [py comparator VBN] [level 2] [list $t2 [level 2]]
-stub VBNE $xwestvbne [list $xcomparator [py comparator VBN]]
-track VBNE [level 2] $xwestvbne $xvbne
-column VBNE $xvbne [py monostable VBN] [level 2] [list [level 2]]
-stub VBNE $xvbne [list $xmonostable [py monostable VBN]]
-
-track VBPE $t6 [rise VBPE bias VBPE $t6] $xwestvbpe
-column VBPE $xwestvbpe [py comparator VBP] [level 4] [list $t6 [level 4]]
-stub VBPE $xwestvbpe [list $xcomparator [py comparator VBP]]
-track VBPE [level 4] $xwestvbpe $xvbpe
-column VBPE $xvbpe [py monostable VBP] [level 4] [list [level 4]]
-stub VBPE $xvbpe [list $xmonostable [py monostable VBP]]
+# Event bias lines across the comparator to the east gap, each with a
+# branch down to the comparator's west pin
+foreach {net pin xwest xgap index} [list \
+    VBPE VBP $xwestvbpe $xvbpe [expr {$kcomp + 1}] \
+    VBNE VBN $xwestvbne $xvbne [expr {$kcomp + 2}]] {
+    set y [level $index]
+    set x [rise $net bias $net $y]
+    track $net $y $x $xgap
+    column $net $xwest [py comparator $pin] $y [list $y]
+    stub $net $xwest [list $xcomparator [py comparator $pin]]
+    column $net $xgap [py monostable $pin] $y [list $y]
+    stub $net $xgap [list $xmonostable [py monostable $pin]]
+}
 
 puts "channel: wiring the controls"
 
-# Inputs west along the small channel to the cell's edge
-foreach {name y} [list AZ $t1 SAMPLE $t2 SLOW $t3 CLR $t4 DUMP_EN $t5] {
-    lassign [at controls $name] x yp
-    column $name $x $y $yp [list $y]
-    track $name $y 0.25 $x
-    edgepin $name 0.15 $y m3
+# Inputs straight down to the south edge
+foreach name {AZ SAMPLE SLOW CLR DUMP_EN} {
+    set x [px controls $name]
+    draw::rect m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.45
 }
 
-# Auto-zero and clear controls; AZB and CLRB below the hold controls, AZI
-# above them
-set x [rise AZB controls AZB [level 4]]
-track AZB [level 4] $x [descend AZB AZ_B [level 4]]
-set x [rise CLRB controls CLRB [level 4]]
-track CLRB [level 4] $x [descend CLRB CLR_B [level 4]]
-set x [rise AZI controls AZI [high 1]]
-track AZI [high 1] $x [descend AZI AZ [high 1]]
+# Auto-zero controls rise west of the comparator
+set x [rise AZB controls AZB [level 3]]
+track AZB [level 3] $x [descend AZB AZ_B [level 3]]
+set x [rise AZI controls AZI [level 2]]
+track AZI [level 2] $x [descend AZI AZ [level 2]]
 
-# CLRI sits 0.37 um west of its core pin, and SLOWI 0.47 um west of AZB's
-# drop: each takes a Metal4 jog just above the inverters
-set yjog [draw::snap [expr {[metaltop controls] + 0.3}]]
-jog CLRI controls CLRI [expr {[px core CLR] - [px controls CLRI]}] $yjog [expr {$ky + 0.3}] 0
+# Clear controls leave the inverters under the comparator, so each runs
+# west between the two blocks and rises between the auto-zero risers
+foreach {net pin ybelow xcolumn index} [list \
+    CLRI CLR $t0 $xclri 1 \
+    CLRB CLR_B $t1 $xclrb 0] {
+    set y [level $index]
+    set x [rise $net controls $net $ybelow]
+    track $net $ybelow $x $xcolumn
+    column $net $xcolumn $ybelow $y [list $ybelow $y]
+    track $net $y $xcolumn [descend $net $pin $y]
+}
 
-# Hold controls above the monostable: SAMPLE and SAMPLE_B on narrow Metal3
-# tracks two levels apart, SLOW and SLOW_B on Metal5 between and above
-# them, and none on Metal3 beside the core's VDD rail. Their edge opens the
-# dark memory's write switch, and the coupling between adjacent tracks
-# doubled the channel's residual, so they are kept apart. Each drops on
-# Metal2 into its Metal2 core pin.
+# Hold controls rise beside the comparator and cross the monostable:
+# SAMPLE and SAMPLE_B on narrow Metal3 tracks two levels apart, SLOW and
+# SLOW_B on Metal5 between and above them, and none on Metal3 beside the
+# core's VDD rail. Their edge opens the dark memory's write switch, and the
+# coupling between adjacent tracks doubled the channel's residual, so they
+# are kept apart. Each drops on Metal2 into its Metal2 core pin.
 foreach {net pin index layer} {
     SAMPLEI SAMPLE 2 m3
     SLOWB SLOW_B 3 m5
@@ -313,17 +314,12 @@ foreach {net pin index layer} {
 } {
     set y [high $index]
     set xcore [px core $pin]
-    if {$net eq "SLOWI"} {
-        set x [jog $net controls $net -0.33 $yjog $y]
-    } elseif {$layer eq "m3"} {
-        set x [rise $net controls $net $y]
-    } else {
-        lassign [at controls $net] x yp
-        column $net $x $yp $y
-    }
+    lassign [at controls $net] x yp
     if {$layer eq "m3"} {
+        column $net $x $yp $y [list $y]
         track $net $y $x $xcore 0.1
     } else {
+        column $net $x $yp $y
         upper $net $y $x $xcore
         draw::via3 $xcore $y
         draw::rect m3 [expr {$xcore - 0.3}] [expr {$y - 0.15}] [expr {$xcore + 0.3}] [expr {$y + 0.15}]
@@ -333,46 +329,44 @@ foreach {net pin index layer} {
     draw::wire m2 $net [expr {$xcore - 0.1}] [expr {$y - 0.15}] [expr {$xcore + 0.1}] [expr {$ky + 0.5}]
 }
 
-# DUMPI over the inverters, then down past OUT to VBP's level once VBP has
-# ended, and east to the monostable, so that it runs beside no part of OUT
-set x [rise DUMPI controls DUMPI [high 1]]
-track DUMPI [high 1] $x $xdumpstep
-column DUMPI $xdumpstep [level 3] [high 1] [list [level 3] [high 1]]
-track DUMPI [level 3] $xdumpstep $xdumpi
-column DUMPI $xdumpi [level 3] [py monostable DUMP_EN] [list [level 3]]
-stub DUMPI $xdumpi [list $xmonostable [py monostable DUMP_EN]]
+# DUMPI east under the comparator, then a step down onto the monostable's
+# pin; the step stays on Metal3 because two Via3 so close would be too near
+set x [rise DUMPI controls DUMPI $t0]
+set y [py monostable DUMP_EN]
+draw::wire m3 DUMPI [expr {$x - 0.25}] [expr {$t0 - 0.15}] [expr {$xdumpi + 0.15}] [expr {$t0 + 0.15}]
+draw::wire m3 DUMPI [expr {$xdumpi - 0.15}] [expr {$y - 0.15}] [expr {$xdumpi + 0.15}] [expr {$t0 + 0.15}]
+draw::wire m3 DUMPI [expr {$xdumpi - 0.15}] [expr {$y - 0.15}] [expr {$xmonostable + 0.25}] [expr {$y + 0.15}]
 
 puts "channel: wiring the event path"
 
 # VTH down to the south edge, and across to the comparator's INN
-column VTH $xvth 0.15 [expr {$ky + 0.3}] [list [level 1]]
-lassign [at comparator INN] x yp
-track VTH [level 1] $xvth $x
-column VTH $x $yp [level 1] [list [level 1]]
+column VTH $xvth 0.15 [expr {$ky + 0.3}] [list [level $kcomp]]
+set x [rise VTH comparator INN [level $kcomp]]
+track VTH [level $kcomp] $xvth $x
 
 # OUT on a narrow track on the lowest level above the monostable, then
 # straight down to INP; its drop from the core has VSS on both sides where
 # it crosses the phases
 set x [descend OUT OUT [high 0]]
-lassign [at comparator INP] xinp yp
+set xinp [rise OUT comparator INP [high 0]]
 track OUT [high 0] $xinp $x 0.1
-column OUT $xinp $yp [high 0] [list [high 0]]
 # The west one lands on the core's own VSS tie at x 87.0, which has its
 # Via3 to the rail already, and a second cut there would be too close.
 column VSS [expr {$x - 1.0}] [high 1] $yvss [list [high 1] [high 3] [high 5]]
 column VSS [expr {$x + 0.7}] [high 1] $yvss [list [high 1] [high 3] [high 5] $yvss]
 
-# COMP up the east gap to the monostable
+# COMP from the comparator's east pin down the east gap to the monostable
 stub COMP $xcomp [at comparator OUTC]
-column COMP $xcomp [py comparator OUTC] [py monostable COMP]
+column COMP $xcomp [py monostable COMP] [py comparator OUTC]
 stub COMP $xcomp [list $xmonostable [py monostable COMP]]
 
 # Phases on their own levels, each between VSS tracks where OUT's drop
-# crosses them; the VSS tracks are joined to the core's VSS rail at the
-# east end, and the one between OUT and the hold controls runs on from
-# DUMPI's end
+# crosses them; the VSS track between OUT and the hold controls starts on
+# the inverters' VSS column, and all are joined to the core's VSS rail at
+# the east end
 set left [expr {[px core PHI_D] - 0.8}]
-track VSS [high 1] [expr {$xdumpstep + 1.0}] $xshield
+track VSS [high 1] $xvsscontrols $xshield
+draw::via3 $xvsscontrols [high 1]
 track VSS [high 3] $left $xshield
 track VSS [high 5] $left $xshield
 column VSS $xshield [high 1] $yvss [list [high 1] [high 3] [high 5] $yvss]
@@ -381,15 +375,22 @@ foreach {net index} {PHI_D 2 PHI_A 4} {
     track $net $y [descend $net $net $y] [rise $net monostable $net $y]
 }
 
-# References and the switch rail to the south edge
+# VREF to the south edge; VSW from the core to its level, then down to the
+# south edge through a gap in the inverters
 column VREF $xvref 0.15 [expr {$ky + 0.3}]
-column VSW $xvsw 0.15 [expr {$ky + 0.3}]
+set y [level [expr {$kcomp + 3}]]
+column VSW $xvsw $y [expr {$ky + 0.3}] [list $y]
+track VSW $y $xswitch $xvsw
+column VSW $xswitch 0.15 $y [list $y]
 
 puts "channel: labelling ports"
 
 # South edge
-foreach {name x} [list VREF $xvref VTH $xvth VSW $xvsw] {
+foreach {name x} [list VREF $xvref VTH $xvth VSW $xswitch] {
     edgepin $name $x 0.15 m4
+}
+foreach name {AZ SAMPLE SLOW CLR DUMP_EN} {
+    edgepin $name [px controls $name] 0.15 m4
 }
 set x [px bias IBIAS]
 draw::rect m4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.45
