@@ -27,6 +27,27 @@ The pulse detector is PMOS-led (w=0.6u against an NMOS of w=0.15u l=2u). Its tri
 
 If COMP is still high then, the next dump starts at once, so an overload keeps dumping at 0.7 to 1 MHz. DUMP_EN low blocks the trigger and holds PHI_D low.
 
+## Figures
+
+The event_path bench runs the real bias block, CTIA and reset network with the comparator and the monostable each on their own source, with the estimated wire of every inner net (schematic, the configuration's options). Over the twelve crossings and the 20 mismatch samples see doc/crossings.md and doc/mismatch.md.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Dump pulse, shortest and longest (ns) | 443.7, 470.7 | 554.3, 584.8 | 423.4, 447.9 |
+| EVENT, shortest (ns) | 443.7 | 554.3 | 423.4 |
+| Non-overlap at 0.3 V (ns) | 15.1 | 26.7 | 9.3 |
+| Comparator fall delay (ns) | 205 | 165 | 141 |
+| Recovery (ns) | 676 | 776 | 618 |
+| Charge per event at 0.5, 2, 5 nA (fC) | 15.21, 15.23, 15.27 | 16.76, 16.78, 16.82 | 13.63, 13.65, 13.69 |
+| Slope error (%) | 0.398 | 0.384 | 0.428 |
+| Overload rate at 50 nA (kHz) | 850 | 718 | 914 |
+| Idle current of the event path (nA) | 47.6 | 43.6 | 66.0 |
+| Supply charge per event at 5 nA (pC) | 0.134 | 0.108 | 0.290 |
+| Monostable mean current at 5 nA (nA) | 36.0 | 26.4 | 93.3 |
+| COMP beyond the rails (mV) | 1.7 | 6.1 | 2.1 |
+| Solver points a dump | 806 | 779 | 833 |
+| CPU (s) | 78 | 72 | 85 |
+
 ## COMP
 
 The old comparator drove COMP from a thick-oxide inverter, and the NAND it feeds kicked COMP to 1.398 V, 0.2 V above VDD, at each fire (tt, 125.47 us). A minimum thin-oxide inverter now holds COMP, and the event_path bench prints COMP's largest excursion beyond the rails: 1.7 mV at tt, 6.1 mV at ss_cold, 2.1 mV at ff_hot. With 3 fF of coupling from each of PHI_D, PHI_A and EVENT onto COMP added to the bench at tt, COMP was kicked 192 mV beyond a rail and every figure of the run was unchanged within 0.1% (15.20, 15.22 and 15.26 fC an event, 443.7 ns of pulse), so no dump fired twice.
