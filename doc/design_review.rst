@@ -132,7 +132,7 @@ The plan for the real-number model, its block benches, the logic benches, the co
 Review of the revision after sign-off
 -------------------------------------
 
-The revision that widens the margins (more capacitance in the dark memory, a recycling input stage, the frames record split three ways) and draws the whole channel was read by a reviewer who had no part in it, with the specification, the plan, the circuits as built, the README's results and the design notes. W2 and W3 bear on drawing the comparator, monostable and bias, which has not been done yet.
+The revision that widens the margins (more capacitance in the dark memory, a recycling input stage, the frames record split three ways) and draws the whole channel was read by a reviewer who had no part in it, with the specification, the plan, the circuits as built, the README's results and the design notes. W2 and W3 bear on the drawn event path. Its circuit is revised and every block is drawn, but the channel benches do not yet simulate the channel's extraction, so both stay partly open.
 
 .. list-table::
    :header-rows: 1
@@ -151,13 +151,13 @@ The revision that widens the margins (more capacitance in the dark memory, a rec
    * - W2
      - A drawn ramp capacitor is emptied and recharged at each event, about 5.5 fC per event for each femtofarad added to all three ramps, so 20 fF per ramp passes the 0.15 pC event_charge row.
      - serious
-     - Each ramp stays within about 14 fF, the pulse is re-centred by its number of current units and the reset sinks scale with the capacitance.
-     - not yet covered: the event path is still a schematic without drawn ramps (signoff/pending, channel_drawn)
+     - Each timer ramps its own cap_cmim (6.3 fF on the pulse ramp, 2.2 fF on the recovery ramp, which also times the phase wait), the pulse is set by twelve current units in three strings, and the recovery sink is four units (400 nA). The drawn ramps carry 3.92 and 4.97 fF of wiring, so the pulse ramp is about 10 fF and the recovery ramp about 7 fF.
+     - event_path at every corner (event_charge 0.134 pC at tt with estimated wire) and `make mismatch` (20 samples, with the 4.5-sigma bounds of the pulse in doc/mismatch.md). Open on the extraction: with the drawn loads the charge per event reads 0.206 pC (signoff/pending, ramp_wiring; design note "Drawn loads on the event path")
    * - W3
      - Extraction adds junction areas and wire to every inner net of the event path, which has already stopped mismatch samples. The event path's charge is measured from its own sources, which a channel cell with one VDD pin would not have.
      - serious
-     - Each detector chain makes one fast edge per crossing, all 20 mismatch samples pass with estimated wire and junction areas before extraction, and the comparator and monostable get their own supply pins.
-     - not yet covered (signoff/pending, channel_drawn and mismatch_sample_6)
+     - Each detector is two thick-oxide stages with no keeper, so each crossing makes one edge (about 36 node transitions a dump against 46), and a minimum inverter drives COMP. The comparator and monostable run from VDDE and VSSE, with every NMOS bulk on the substrate, which the channel taps with VSS. All 20 mismatch samples run with estimated wire on every inner net and junction areas on every device. The coupling of the phase lines, EVENT and the controls to IN, OUT, N and G is reported from the channel's extraction.
+     - `make mismatch` (doc/mismatch.md), event_path (comp_excursion_mv, 1.7 mV at tt, and the charge from VDDE), signoff/channel.toml (DRC, LVS, channel_residual) and `make coupling` (doc/coupling.md). Open: event_path on the extracted channel, whose loads stop the tt run at 99.7 us (signoff/pending, channel_leaf and ramp_wiring)
    * - W4
      - The margin targets did not add up, and the measured sag of IN (210 uV per nA at ff_hot) is 1.5 times I/gm of the pair, so OUT's load or a Gm loss in the fold was larger than budgeted.
      - moderate

@@ -41,4 +41,4 @@ Most of VBPE's wiring is to VDD, its capacitor's bottom plate, so it adds to the
 
 ## In the channel
 
-layout/channel.tcl stops with "channel: the inverters stand above level 3". The control inverters sit on the bias, so they now start at y 20.85 instead of 18.10 and reach past level 3 above the comparator. Their x also moves from 23.15 to 26.95, because they are placed flush with the bias's east end, which is now at 43.70, east of VREF's drop at 40.20 and 0.16 um short of VTH's at 43.86. The channel's floorplan must change before it takes this cell. A cell of the old 39.40 um width cannot hold the arrays within 17.5 um of height, because the thin-oxide NMOS alone need 83 um of row, more than two such rows give, and the four diode strings side by side need 40.9 um.
+The old channel floorplan placed the control inverters on the bias, flush with its east end. With the new cell they would have stood above the routing level that clears the comparator, and east of VREF's drop at 40.20, so layout/channel.tcl stopped at its floorplan check. The inverters now stand at the foot east of VTH's drop, with the comparator above them (layout-channel-floorplan.md). A cell of the old 39.40 um width cannot hold the arrays within 17.5 um of height, because the thin-oxide NMOS alone need 83 um of row, more than two such rows give, and the four diode strings side by side need 40.9 um.
