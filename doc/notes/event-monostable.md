@@ -54,4 +54,4 @@ The old comparator drove COMP from a thick-oxide inverter, and the NAND it feeds
 
 ## Matching
 
-Every timer's current comes from IBIAS through the bias block's reference diode XMR1 (w=1u l=2u, 100 nA), the VBPE sink strings at VBN, the VBPE diode and the units. The VBPE diode and its sink are arrays of 16 unit devices each, about 0.4 and 0.7 mV of offset, and the pulse source is 12 units. Over the 20 samples of `make mismatch` the pulse spreads 7.3% rms, and about 6.6% of it is XMR1 alone: 2.8 mV of offset at gm/I of 26 per volt. XMR1 also sets the CTIA's currents, and a larger diode of the same W/L moves VBN by 2 to 4 mV (a 2 by 2 array) because of its stack's body effect, so it is left to the bias block's owner. The 4.5-sigma bounds in doc/mismatch.md are therefore set mostly by the pulse's spread over the crossings.
+Every timer's current comes from IBIAS through the bias block's reference diode XMR1 (w=1u l=2u, 100 nA), the VBPE sink strings at VBN, the VBPE diode and the units. The VBPE diode and its sink are arrays of 16 unit devices each, about 0.4 and 0.7 mV of offset, and the pulse source is 12 units. Over the 20 samples of `make mismatch` the pulse spreads 7.2% rms. XMR1's offset alone, 2.8 mV in the kit's mismatch model at its size, at a gm/I of 26 per volt, accounts for about 7% of current in every line that VBN sets. XMR1 also sets the CTIA's currents, and a larger diode of the same W/L moves VBN by 2 to 4 mV (a 2 by 2 array) because of its stack's body effect, so it is left to the bias block's owner. With that spread fixed, the 4.5-sigma bounds were met by narrowing the pulse's range over the crossings, 379 to 554 ns and 585 ns in overload: the PMOS-led detector and 400 fF on VBPE took the ratio of the extremes from 1.70 to 1.54, and the bounds in doc/mismatch.md are 255.9 ns for the pulse and EVENT (at least 250) and 769.3 ns for the overload pulse (at most 800).
