@@ -31,7 +31,7 @@ RPA phia_source phia 1k
 * channel around the CTIA
 XDUT vdd 0 in out vref az azb clr clrb n ng vbp vbpc vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
-XCMP vdd 0 out vth compout vbne vbpe comparator
+XCMP vdd 0 out vth compout vbne vbpe 0 comparator
 * detector
 CDET in 0 200f
 * wire loads of the drawn core, from its extraction, with the dark

@@ -41,7 +41,7 @@ VPHIA phia 0 {vdd}
 XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc vbpe vbne bias
 XCORE vdd 0 vsw in out vref vth az azb clr clrb sample sampleb slowsw slowswb
 + phid phia vbp vbpc vbnc vbc core
-XCOMP vdd 0 out vth comp vbne vbpe comparator
+XCOMP vdd 0 out vth comp vbne vbpe 0 comparator
 
 * Give the integrator a DC operating point through noiseless paths, since
 * a real resistor's thermal noise would put microvolts on C_AZ and Cint

@@ -31,7 +31,7 @@ RPA phia_source phia 1k
 * CTIA in acquisition with the detector and the drawn core's wire loads
 XDUT vdd 0 in out vref az azb clr clrb n n vbp vbpc vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
-XCMP vdd 0 out vth compout vbne vbpe comparator
+XCMP vdd 0 out vth compout vbne vbpe 0 comparator
 CDET in 0 200f
 CWIN in 0 25f
 CWOUT out 0 17f
@@ -48,7 +48,7 @@ RNOUT n out 1T
 * at its balance point, where the crossing's noise is decided
 VTHB vthb_source 0 dc 0.5 ac 1
 RTHB vthb_source vthb 1k
-XBAL vdd 0 vthb vth balout vbne vbpe comparator
+XBAL vdd 0 vthb vth balout vbne vbpe 0 comparator
 
 .control
 set num_threads=1

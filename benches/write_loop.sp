@@ -38,7 +38,7 @@ XBIAS vdd 0 ibias vbp vbpc vbn vbnc vbc vbpe vbne bias
 XCTIA vdd 0 in outa vref az azb clr clrb n n vbp vbpc vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
 XDARK vdd 0 vsw in outb vref sample sampleb slowsw slowswb vbc darkmem
-XCOMP vdd 0 outa vth comp vbne vbpe comparator
+XCOMP vdd 0 outa vth comp vbne vbpe 0 comparator
 
 * wire loads of the drawn core, from its extraction
 CWIN in 0 25f
