@@ -34,12 +34,12 @@ XRESET 0 in vref vth phid phia resetnet
 XCMP vdd 0 out vth compout vbne vbpe 0 comparator
 * detector
 CDET in 0 200f
-* wire loads of the drawn core, from its extraction, with the dark
+* wire loads of the drawn channel, from its extraction, with the dark
 * memory's open switches on OUT (darkmem is left out to keep G's held
 * level out of the operating point)
-CWIN in 0 25f
-CWOUT out 0 17f
-CWN n 0 8f
+CWIN in 0 34f
+CWOUT out 0 32f
+CWN n 0 9f
 
 * An integrator has no DC operating point. These 1 TOhm paths give it one,
 * as in auto-zero, and leave the loop gain alone above a few Hz.

@@ -39,13 +39,13 @@ XRESET 0 in vref vth phi_d phi_a resetnet
 XCOMP vcomp 0 out vth comp vbne vbpe 0 comparator
 XONE vone 0 comp dump_en phi_d phi_a event vbne vbpe 0 monostable
 
-* loads: detector, the wire loads of the drawn core from its extraction
+* loads: detector, the wire loads of the drawn channel from its extraction
 * with the dark memory's open switches on OUT, as in ctia_loop, and the
 * logic's receiver of EVENT on its own rail
 CDET in 0 200f
-CWIN in 0 25f
-CWOUT out 0 17f
-CWN n 0 8f
+CWIN in 0 34f
+CWOUT out 0 32f
+CWN n 0 9f
 XLOAD event_buffered event vdd 0 sg13g2_buf_1
 
 * Estimated wire on every inner net of the comparator and the monostable,

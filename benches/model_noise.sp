@@ -28,14 +28,14 @@ RPD phid_source phid 1k
 VPA phia_source 0 0
 RPA phia_source phia 1k
 
-* CTIA in acquisition with the detector and the drawn core's wire loads
+* CTIA in acquisition with the detector and the drawn channel's wire loads
 XDUT vdd 0 in out vref az azb clr clrb n n vbp vbpc vbnc ctia
 XRESET 0 in vref vth phid phia resetnet
 XCMP vdd 0 out vth compout vbne vbpe 0 comparator
 CDET in 0 200f
-CWIN in 0 25f
-CWOUT out 0 17f
-CWN n 0 8f
+CWIN in 0 34f
+CWOUT out 0 32f
+CWN n 0 9f
 IDET in 0 dc 0 ac 1
 
 * An integrator has no DC operating point. These 1 TOhm paths give it one,

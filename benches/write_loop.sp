@@ -40,11 +40,11 @@ XRESET 0 in vref vth phid phia resetnet
 XDARK vdd 0 vsw in outb vref sample sampleb slowsw slowswb vbc darkmem
 XCOMP vdd 0 outa vth comp vbne vbpe 0 comparator
 
-* wire loads of the drawn core, from its extraction
-CWIN in 0 25f
-CWOUT outa 0 17f
-CWN n 0 8f
-CWG xdark.g 0 27f
+* wire loads of the drawn channel, from its extraction
+CWIN in 0 34f
+CWOUT outa 0 32f
+CWN n 0 9f
+CWG xdark.g 0 28.5f
 
 * DC paths for the integrator's operating point only. 1 TOhm across Cint
 * sets the write's balance within 1 pA and moves the loop gain only below
