@@ -2,13 +2,14 @@
 
 igu-chargecount is one readout channel for a direct-conversion CdTe pixel, for photon-integrating mammography at 15 to 37 keV. The detector's current is integrated on Cint by a CTIA. Each time the CTIA's output reaches VTH, a switched-capacitor reset moves one fixed packet of charge into the virtual ground while integration goes on, and a counter counts the packets of each frame. You read the frame's charge as COUNT times the packet, about 16 fC at typical. A dynamic current copier, written at each calibration, cancels the detector's dark current, and the CTIA's offset is sampled once per calibration.
 
-The channel is transistor-level IP on IHP SG13G2. The core (CTIA, reset network and dark memory) is drawn, the comparator, monostable and bias are schematics, and the frame controller is synthesisable SystemVerilog. A real-number SystemVerilog model of the whole channel comes with it.
+The channel is transistor-level IP on IHP SG13G2. The whole analog channel is drawn as one cell, and the frame controller is synthesisable SystemVerilog. A real-number SystemVerilog model of the whole channel comes with it.
 
 ## Pins
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| VDD, VSS | supply | 1.2 V | core rail, sg13_lv devices |
+| VDD, VSS | supply | 1.2 V | core rail, sg13_lv devices; VSS also taps the substrate |
+| VDDE, VSSE | supply | VDD, VSS | rails of the comparator and the monostable, joined to VDD and VSS outside the channel, so that each dump's supply current stays off the analog rail |
 | VSW | supply | 2.5 V | gate rail of the dark memory's thick-oxide write switch |
 | IN | analog | held at VREF | detector node; the detector's current flows out of it |
 | VREF | analog in | 0.35 V | virtual-ground level |
@@ -48,49 +49,52 @@ A calibration runs after RST_N is released, on the controller's clock. It must s
 | Clear | 145 us | 155 us | Cint is emptied while C_AZ keeps its charge (CLR) |
 | Acquire | 155 us | | dumps are enabled and READY rises |
 
-Times count from the first clock edge that sees RST_N high behind the reset synchroniser. With RST_N released 2 us after a 10 us supply ramp, READY rises at 167.25 us at every corner (startup bench, run E). The dark current must flow during the whole calibration, since the copier stores what it sees.
+Times count from the first clock edge that sees RST_N high behind the reset synchroniser. With RST_N released 2 us after a 10 us supply ramp, READY rises at 167.25 us at every corner (startup bench, run J). The dark current must flow during the whole calibration, since the copier stores what it sees.
 
 Frames follow each other without a gap. On each SYNC edge the ending frame's count moves to COUNT and the counter restarts. An EVENT edge that falls in the SYNC cycle is counted in the new frame, and the charge left on Cint at the edge is counted in the next frame, so no charge is lost at a boundary. The counter stops at 1023 and stays there until the frame ends.
 
 ## Electrical characteristics
 
-Every figure below is from run E, the CI run `bash .ci/run` in a fresh clone of commit efbec79 on 2026-12-21 from 18:06 to 18:38 UTC, with `signoff run signoff/chargecount.toml` and `signoff run signoff/core.toml` inside it, except the rows marked run F. Run F is `signoff sim` of the event_path and model benches at the three corners on commit ac514fc, after the event path's benches took the core's extracted wire loads; the circuits are those of run E. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the comparator, monostable and bias as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with the wire loads read from the core's extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
+Every figure below is from run J, the CI run `bash .ci/run` in a fresh clone of commit fb5ede6 on 2026-12-22 from 01:00 UTC, with `signoff run` of the channel's benches, the core and the channel inside it. The netlist column says what was simulated. "Extracted core" means the core from its capacitance-only extraction with the bias, control inverters, comparator and monostable as schematics. "Schematic, wire loads" means the CTIA and reset network as schematics with wire loads read from the drawn channel's extraction, and for the event path also estimated wire on every inner net of the comparator and monostable. "Extracted channel" means the whole channel from its extraction. ss_cold is ss at 1.08 V and 0 C with worst-case passives, and ff_hot is ff at 1.32 V and 70 C with best-case passives.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| Charge per event at 2 nA (2 nA dark) | | 16.04 fC | 17.57 fC | 14.50 fC | extracted core |
-| Slope error of the charge per event, 0.5 to 5 nA | at most 1% | 0.459% | 0.473% | 0.503% | extracted core |
-| Frame count at 2 nA against its events' charge | at most 1 count | 0.067 | 0.228 | 0.578 | extracted core |
-| Frame counts at 0.5, 2 and 5 nA, 200 us frames, packets of 8.4 ke- | at most 1 count | 0.061 | | | extracted core |
-| Power over a 5 nA frame, both rails, logic apart | at most 1.5 uW | 1.356 uW | | | extracted core |
-| Dark residual 1 ms after hold, at 0.5 / 4 nA | at most 120 pA | 1.40 / 8.50 pA | 0.67 / 7.60 pA | 1.57 / 12.13 pA | extracted core |
-| Dark residual plus 3 sigma of frozen noise, at 0.5 / 4 nA | at most 120 pA | 10.15 / 72.59 pA | 9.84 / 71.87 pA | 10.25 / 75.92 pA | extracted core |
+| Charge per event at 2 nA (2 nA dark) | | 16.13 fC | 17.65 fC | 14.59 fC | extracted core |
+| Slope error of the charge per event, 0.5 to 5 nA | at most 1% | 0.518% | 0.523% | 0.558% | extracted core |
+| Frame count at 2 nA against its events' charge | at most 1 count | 0.195 | 0.667 | 0.420 | extracted core |
+| Frame counts at 0.5, 2 and 5 nA, 200 us frames, packets of 8.4 ke- | at most 1 count | 0.458 | | | extracted core |
+| Power over a 5 nA frame, both rails, logic apart | at most 1.5 uW | 1.373 uW | | | extracted core |
+| Dark residual 1 ms after hold, at 0.5 / 4 nA | at most 120 pA | 1.03 / 8.71 pA | 0.09 / 8.10 pA | 1.39 / 11.99 pA | extracted core |
+| Dark residual plus 3 sigma of frozen noise, at 0.5 / 4 nA | at most 120 pA | 9.80 / 72.90 pA | 9.28 / 72.45 pA | 10.09 / 75.90 pA | extracted core |
 | Start-up, 10 us supply ramp to READY | at most 200 us | 167.25 us | 167.25 us | 167.25 us | extracted core |
-| CTIA phase margin | at least 55 deg | 65.7 deg | 64.9 deg | 67.4 deg | schematic, wire loads |
-| Dark-write loop phase margin at 0.5 / 4 nA | at least 45 deg | 79.6 / 58.8 deg | 79.6 / 59.8 deg | 79.5 / 57.9 deg | schematic, wire loads |
-| Dump pulse, shortest / in overload (run F) | 250 to 800 ns | 376 / 651 ns | 424 / 645 ns | 400 / 619 ns | schematic, wire loads |
-| Gap between PHI_D and PHI_A (run F) | at least 2 ns | 7.49 ns | 13.28 ns | 5.14 ns | schematic, wire loads |
-| Supply charge of comparator and monostable per event (run F) | at most 0.15 pC at tt | 0.072 pC | 0.055 pC | 0.242 pC | schematic, wire loads |
-| Core's residual alone at 0.5 / 4 nA | at most 120 pA | 1.30 / 6.25 pA | 0.49 / 5.99 pA | 1.42 / 5.24 pA | extracted core |
-| Mean event period at 2 nA (1 nA dark), transistors (run F) | | 8.0148 us | 8.7726 us | 7.2518 us | extracted core |
-| Mean event period at 2 nA, model (run F) | within 2% of the transistors | 8.0060 us (0.110%) | 8.7621 us (0.119%) | 7.2550 us (0.044%) | model |
-| Integral nonlinearity, 3 ms frames, Poisson packets (run F) | at most 1 count (stretch) | 1.079 | 1.012 | 0.346 | model |
+| CTIA phase margin | at least 55 deg | 69.5 deg | 68.7 deg | 71.1 deg | schematic, wire loads |
+| Dark-write loop phase margin at 0.5 / 4 nA | at least 45 deg | 79.3 / 58.2 deg | 79.3 / 59.2 deg | 79.2 / 57.3 deg | schematic, wire loads |
+| Dump pulse, shortest / in overload | 250 to 800 ns | 444 / 471 ns | 554 / 585 ns | 423 / 448 ns | schematic, wire loads |
+| Gap between PHI_D and PHI_A | at least 2 ns | 15.08 ns | 26.73 ns | 9.29 ns | schematic, wire loads |
+| Supply charge of comparator and monostable per event | at most 0.15 pC at tt | 0.134 pC | 0.108 pC | 0.290 pC | schematic, wire loads |
+| Core's residual alone at 0.5 / 4 nA | at most 120 pA | 0.75 / 5.62 pA | 0.41 / 9.81 pA | 0.47 / 5.25 pA | extracted core |
+| Channel's residual alone at 0.5 / 4 nA, dumps off | at most 120 pA | 1.30 / 9.64 pA | 0.48 / 8.25 pA | 1.61 / 11.82 pA | extracted channel |
+| Mean event period at 2 nA (1 nA dark), transistors | | 8.0579 us | 8.8157 us | 7.2937 us | extracted core |
+| Mean event period at 2 nA, model | within 2% of the transistors | 8.0374 us (0.255%) | 8.8029 us (0.146%) | 7.2945 us (0.012%) | model |
+| Integral nonlinearity, 3 ms frames, Poisson packets | at most 1 count (stretch) | 1.144 | 1.055 | 0.788 | model |
 
-The packet is the channel's own, about 14.4 to 17.7 fC by corner. It is set by Creset, VTH - VREF and the switches' injection, and its error against 15 fC is left to trim. What the rows hold is its constancy with input current and the counts against it. It grows by about 0.1% per nA of input current, because IN sags by about 135 uV per nA below its auto-zeroed level while the CTIA's output ramps.
+Over 20 fixed-seed mismatch samples at tt the dump pulse spreads 7.2% rms. 4.5 sigma of that spread below the shortest pulse over the crossings of the ranges (379 ns at fs, 1.08 V, 70 C) is 256 ns, and above the longest overload pulse (585 ns at ss_cold) 769 ns (doc/mismatch.md).
+
+The packet is the channel's own, about 14.6 to 17.7 fC by corner. It is set by Creset, VTH - VREF and the switches' injection, and its error against 15 fC is left to trim. What the rows hold is its constancy with input current and the counts against it. It grows by about 0.1% per nA of input current, because IN sags by about 142 uV per nA below its auto-zeroed level while the CTIA's output ramps.
 
 ## Curves
 
 ![Counts per 3 ms frame against input current](datasheet/counts.png)
 
-The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current. It comes from run F's model bench at tt on 2026-12-21 at 18:47 UTC, which is what `make curve` runs (doc/curve.csv, with the parameters in doc/model_params_tt.txt), and its random terms are on. The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (5.8 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
+The model's curve runs from 10 pA to 5 nA in 30 logarithmic steps, one 3 ms frame each, with Poisson packets of 3.4 to 8.4 ke- (15 to 37 keV) after a calibration at 1 nA of dark current. It comes from run J's model bench at tt on 2026-12-22 at 01:16 UTC, the bench that `make curve` runs (doc/curve.csv, with the parameters in doc/model_params_tt.txt), and its random terms are on. The open circles are the transistors' event rates at DC in the lossless bench at three corners, scaled to a 3 ms frame. Below about 50 pA the frozen noise of the dark memory (5.8 pA rms at 1 nA dark) is a visible share of the signal, and a calibration that leaves a negative net current stops the channel from counting until the signal outweighs it.
 
 ![Charge per event against input current](datasheet/charge.png)
 
-The points are the transistors' charge per event at 0.5, 2 and 5 nA with 2 nA of dark current (lossless bench, run E). The lines are the model's packet and its growth with input current at each corner, as the model bench finds them from the drawn core dumped by the bench (run E).
+The points are the transistors' charge per event at 0.5, 2 and 5 nA with 2 nA of dark current (lossless bench, run J). The lines are the model's packet and its growth with input current at each corner, as the model bench finds them from the drawn core dumped by the bench (run J).
 
 ![Dark residual at each corner](datasheet/residual.png)
 
-The bars give the net input current 1 ms after hold at each corner and dark current, alone and with 3 sigma of the noise that a calibration freezes (darkres bench, run E).
+The bars give the net input current 1 ms after hold at each corner and dark current, alone and with 3 sigma of the noise that a calibration freezes (darkres bench, run J).
 
 ## Charge arriving during a dump
 
@@ -107,18 +111,18 @@ The packet is taken when the bottom plate of Creset leaves IN at the end of PHI_
 
 A charge that lands 140 ns or more before the plate leaves moves the packet by less than 0.03 fC, 0.2% of the charge. In the last 40 ns the packet takes up to a quarter of the arriving charge, which is then missing from the frame's count. At 5 nA the dumps follow each other every 3 us, so about 1.3% of the photons land in that window.
 
-The table is from `make arrival` in run F (event_arrival bench, the CTIA and reset network as schematics with the core's extracted wire loads).
+The table is from `make arrival` on commit ac514fc on 2026-12-21 (event_arrival bench, the CTIA and reset network as schematics with the first core's extracted wire loads), with the event path before its revision and the first core; it was not rerun on the revised event path and the compact core.
 
 ## Noise
 
-ngspice's devices make no noise in a transient, so every noise figure here is an estimate from .noise analyses and is not a simulated noise record. Three terms are estimated, and the model draws each from a seeded random generator.
+ngspice's devices make no noise in a transient, so every noise figure here is an estimate from .noise analyses (the model and darkres benches of run J) and is not a simulated noise record. Three terms are estimated, and the model draws each from a seeded random generator.
 
 | Term | tt | ss_cold | ff_hot | How it is estimated |
 |---|---|---|---|---|
-| Frozen dark-memory noise at 1 nA dark | 5.76 pA rms | 5.93 pA rms | 5.71 pA rms | noise on G at the end of the write, with the detector's shot noise, times the copier's gm (darkres_noise bench) |
-| Frozen dark-memory noise at 4 nA dark | 21.4 pA rms | 21.4 pA rms | 21.3 pA rms | the same, darkres bench |
-| Charge noise of one packet | 35.6 aC rms | 37.3 aC rms | 34.9 aC rms | IN's noise from 1 kHz to 1 GHz on Creset, with Creset's kT/C |
-| Comparator threshold noise | 276 uV rms | 243 uV rms | 376 uV rms | first stage referred to its input, up to 1/(2 pi) of the rise delay's inverse |
+| Frozen dark-memory noise at 1 nA dark | 5.77 pA rms | 5.94 pA rms | 5.73 pA rms | noise on G at the end of the write, with the detector's shot noise, times the copier's gm (darkres_noise bench) |
+| Frozen dark-memory noise at 4 nA dark | 21.4 pA rms | 21.5 pA rms | 21.3 pA rms | the same, darkres bench |
+| Charge noise of one packet | 33.9 aC rms | 35.4 aC rms | 33.2 aC rms | IN's noise from 1 kHz to 1 GHz on Creset, with Creset's kT/C |
+| Comparator threshold noise | 262 uV rms | 232 uV rms | 352 uV rms | first stage referred to its input, up to 1/(2 pi) of the rise delay's inverse |
 
 Noise below 1 kHz is left out of the packet's estimate. It drifts slowly and is common to the packets of a frame, so it acts as a small gain error of the frame rather than as an error of each packet, and the model does not represent it.
 
@@ -136,9 +140,11 @@ All three are stretch rows or targets, which gate nothing. signoff/pending lists
 
 ## Layout
 
-![Core layout](core_layout.png)
+![Channel layout](channel_layout.png)
 
-The core is one Magic cell of 142.10 x 102.32 um (14540 um2, run E). Cint and Creset form one common-centroid array of four 50 fF units with dummies, and C_AZ, the 3 pF Chold and the loop capacitor sit beside it. The input pair's four halves are drawn in common centroid.
+The whole analog channel is one Magic cell of 100.00 x 96.97 um (9697 um2), within the 100 um top of the 50 to 100 um pitch that "A 70 um x 70 um CMOS Digital Active Pixel Sensor for Digital Mammography and X-ray Imaging" calls practical (section 1), and about twice the area of that paper's 70 x 70 um pixel (section 3). The core (100.00 x 71.71 um) takes the top, with IN at its west edge and its MIM capacitors over its transistors: Cint and Creset in one common-centroid array of four 50 fF units with dummies, over the OTA with C_AZ, and the 3 pF Chold over the dark memory. The bias, the control inverters, the comparator and the monostable line the foot, with EVENT at the east edge. The comparator and the monostable are fed from VDDE and VSSE, which must be joined to VDD and VSS outside the channel.
+
+The extraction's coupling of the switching lines to IN, OUT, N and G is in doc/coupling.md. The channel's own benches do not simulate this extraction yet; the figures above come from the core's extraction with the other blocks as schematics.
 
 ## Model
 
