@@ -54,7 +54,7 @@ The channel benches of signoff/chargecount.toml do not simulate the channel's ex
 
 The datasheet (doc/datasheet.md) gives the channel's pins, operating conditions, calibration sequence and electrical table as a user guide, with its curves and the noise estimate. The figures below come from run J unless a row names another run:
 
-- Run J is the CI run, `bash .ci/run` in a fresh clone of commit fb5ede6 with an empty HOME, on 2026-12-22 from 01:00 to 01:42 UTC on 8 cores (41 minutes of wall time). Its 208 tcltest cases passed. `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, their residual rows at the three corners, the channel's two size rows, and each planted layout fault caught by LVS), and `signoff run signoff/chargecount.toml` ended in SIGNOFF PASS: all 24 specification items and the four planted faults passed, with the lock N/A because CI has no lock to compare with. The commit after fb5ede6 changes only the documents, the datasheet's plots and the model curve, which are copied from run J's folders.
+- Run J is the CI run, `bash .ci/run` in a fresh clone of commit fb5ede6 with an empty HOME, on 2026-12-22 from 01:00 to 01:42 UTC on 8 cores (41 minutes of wall time). Its 208 tcltest cases passed. `signoff run signoff/core.toml` and `signoff run signoff/channel.toml` ended in SIGNOFF PASS (DRC clean, LVS matched, their residual rows at the three corners, the channel's two size rows, and each planted layout fault caught by LVS), and `signoff run signoff/chargecount.toml` ended in SIGNOFF PASS: all 24 specification items and the four planted faults passed, with the lock N/A because CI has no lock to compare with. The commits after fb5ede6 change only the documents, signoff/pending, the datasheet's plots and the model curve, the last two copied from run J's folders.
 - Run I, the CI run of commit 1b84b48 before it (00:19 to 00:54 UTC), failed: the core and the channel passed their sign-off, but four benches (ctia_loop, write_loop and the darkres and model noise decks) still instantiated the comparator without its new substrate pin, so their rows gave no value. fb5ede6 adds the pin there, and puts the drawn channel's wire loads on the benches that keep the schematic CTIA.
 - The event path's sections of the crossings and mismatch records (doc/crossings.md, doc/mismatch.md) were written by the event path's design work on commit 24a3b22 (the mismatch record with uncommitted changes), as their headers say, before the benches took the drawn channel's wire loads on IN, OUT and N; the other benches' sections are carried over from commit c510dcc, before the core was redrawn. `make corners` and `make mismatch` were not rerun on the final commit.
 
