@@ -132,7 +132,7 @@ The plan for the real-number model, its block benches, the logic benches, the co
 Review of the revision after sign-off
 -------------------------------------
 
-The revision that widens the margins (more capacitance in the dark memory, a recycling input stage, the frames record split three ways) and draws the whole channel was read by a reviewer who had no part in it, with the specification, the plan, the circuits as built, the README's results and the design notes. W2 and W3 bear on the drawn event path. Its circuit is revised and every block is drawn, but the channel benches do not yet simulate the channel's extraction, so both stay partly open.
+The revision that widens the margins (more capacitance in the dark memory, a recycling input stage, the frames record split three ways) and draws the whole channel was read by a reviewer who had no part in it, with the specification, the plan, the circuits as built, the README's results and the design notes. W5 is a later finding on the datasheet. W2 and W3 bear on the drawn event path. Its circuit is revised and every block is drawn, but the channel benches do not yet simulate the channel's extraction, so both stay partly open.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +163,8 @@ The revision that widens the margins (more capacitance in the dark memory, a rec
      - moderate
      - The sag was split first: the thick-oxide pair's own gm, a fold loss of 11 to 18% from 60 nA cascodes, and about 23 fF on OUT (design note "Split of IN's sag, and the recycling input stage"). The recycling folded cascode at K = 2 raises Gm 1.53 to 1.58 times for 180 nA. The targets are the INL stretch, lossless at most 0.45%, dark calibration at most 85 pA and power at most 1.45 uW.
      - lossless (the stretch row lossless_stretch), model (inl), frames (power), ctia_loop (ctia_phase_margin, with the planted fault recycling_mirror_long)
+   * - W5
+     - RST_N released while IBIAS still charges its pin's capacitance: the CTIA lags when AZ opens, C_AZ stores a wrong offset, and dark_residual fails at ss_cold.
+     - serious
+     - Datasheet: IBIAS settled before RST_N release.
+     - datasheet; no bench loads IBIAS

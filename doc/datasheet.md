@@ -14,9 +14,9 @@ The channel is transistor-level IP on IHP SG13G2. The whole analog channel is dr
 | IN | analog | held at VREF | detector node; the detector's current flows out of it |
 | VREF | analog in | 0.35 V | virtual-ground level |
 | VTH | analog in | 0.50 V | comparator threshold; VTH - VREF sets the packet |
-| IBIAS | analog in | 100 nA into the pin from VDD | bias reference |
+| IBIAS | analog in | 100 nA into the pin from VDD, settled before RST_N is released | bias reference |
 | CLK | logic in | 10 MHz | controller clock |
-| RST_N | logic in | | low starts a calibration; release it at least 2 us after the supplies are up |
+| RST_N | logic in | | low starts a calibration; release it at least 2 us after the supplies are up and IBIAS has settled; a calibration that starts while IBIAS is still charging the capacitance on its pin fails at ss_cold |
 | SYNC | logic in | | a rising edge ends one frame and starts the next; high and low for at least 200 ns each |
 | READY | logic out | | high from the end of the calibration; frames count while it is high |
 | COUNT[9:0] | logic out | | count of the last whole frame, saturating at 1023 |
@@ -37,7 +37,7 @@ AZ, SAMPLE, SLOW, CLR, DUMP_EN and EVENT run between the controller and the anal
 
 ## Calibration and frames
 
-A calibration runs after RST_N is released, on the controller's clock. It must start each exposure, because the held dark current and the stored offset droop.
+A calibration runs after RST_N is released, on the controller's clock. It must start each exposure, because the held dark current and the stored offset droop. IBIAS must have settled at its pin before the release, because the calibration's timers start there: SAMPLE joins Chold to OUT 5 us after the release, and the CTIA must have recovered from that charge before AZ opens 5 us later. While IBIAS is still charging the capacitance on its pin, the CTIA's bias lags and C_AZ stores a wrong offset (design review, finding W5).
 
 | Step | From | To | What happens |
 |---|---|---|---|
@@ -49,7 +49,7 @@ A calibration runs after RST_N is released, on the controller's clock. It must s
 | Clear | 145 us | 155 us | Cint is emptied while C_AZ keeps its charge (CLR) |
 | Acquire | 155 us | | dumps are enabled and READY rises |
 
-Times count from the first clock edge that sees RST_N high behind the reset synchroniser. With RST_N released 2 us after a 10 us supply ramp, READY rises at 167.25 us at every corner (startup bench, run J). The dark current must flow during the whole calibration, since the copier stores what it sees.
+Times count from the first clock edge that sees RST_N high behind the reset synchroniser. With RST_N released 2 us after a 10 us supply ramp, READY rises at 167.25 us at every corner (startup bench, run J, with IBIAS from an ideal source ramped with the supplies and no capacitance on its pin). A later release, which lets IBIAS settle on the capacitance of its pad, delays READY by as much, against the start-up row's 200 us. The dark current must flow during the whole calibration, since the copier stores what it sees.
 
 Frames follow each other without a gap. On each SYNC edge the ending frame's count moves to COUNT and the counter restarts. An EVENT edge that falls in the SYNC cycle is counted in the new frame, and the charge left on Cint at the edge is counted in the next frame, so no charge is lost at a boundary. The counter stops at 1023 and stays there until the frame ends.
 
@@ -132,11 +132,11 @@ The frozen noise is a fixed offset for one calibration and changes from one cali
 
 | Row | Limit | Best figure | Reason |
 |---|---|---|---|
-| dark_calibration_stretch | at most 40 pA | 71.87 pA at 4 nA, ss_cold | 3 sigma of the frozen noise alone is about 64 pA at 4 nA |
-| inl (stretch) | at most 1 count | 1.012 counts at ss_cold (0.346 at ff_hot, 1.079 at tt) | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
-| lossless target | at most 0.45% | 0.459% at tt | the same growth of the packet with input current |
+| dark_calibration_stretch | at most 40 pA | 72.45 pA at 4 nA, ss_cold (72.90 at tt, 75.90 at ff_hot) | 3 sigma of the frozen noise alone is about 64 pA at 4 nA |
+| inl (stretch) | at most 1 count | 1.144 counts at tt (1.055 at ss_cold; met at ff_hot with 0.788) | one frame's count moves by up to one count with the charge left on Cint at its two edges, and the packet's growth with current bows the curve |
+| lossless_stretch (target) | at most 0.45% | 0.518% at tt (0.523% at ss_cold, 0.558% at ff_hot) | the same growth of the packet with input current |
 
-All three are stretch rows or targets, which gate nothing. signoff/pending lists them with the project's other open items.
+The figures are run J's, as in the electrical table. All three are stretch rows or targets, which gate nothing. signoff/pending lists them with the project's other open items.
 
 ## Layout
 
