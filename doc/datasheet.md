@@ -16,7 +16,7 @@ The channel is transistor-level IP on IHP SG13G2. The whole analog channel is dr
 | VTH | analog in | 0.50 V | comparator threshold; VTH - VREF sets the packet |
 | IBIAS | analog in | 100 nA into the pin from VDD, settled before RST_N is released | bias reference |
 | CLK | logic in | 10 MHz | controller clock |
-| RST_N | logic in | | low starts a calibration; release it at least 2 us after the supplies are up and IBIAS has settled; a calibration that starts while IBIAS is still charging the capacitance on its pin fails at ss_cold |
+| RST_N | logic in | | low starts a calibration; release it at least 2 us after the supplies are up and IBIAS has settled (Calibration and frames) |
 | SYNC | logic in | | a rising edge ends one frame and starts the next; high and low for at least 200 ns each |
 | READY | logic out | | high from the end of the calibration; frames count while it is high |
 | COUNT[9:0] | logic out | | count of the last whole frame, saturating at 1023 |
@@ -37,7 +37,7 @@ AZ, SAMPLE, SLOW, CLR, DUMP_EN and EVENT run between the controller and the anal
 
 ## Calibration and frames
 
-A calibration runs after RST_N is released, on the controller's clock. It must start each exposure, because the held dark current and the stored offset droop. IBIAS must have settled at its pin before the release, because the calibration's timers start there: SAMPLE joins Chold to OUT 5 us after the release, and the CTIA must have recovered from that charge before AZ opens 5 us later. While IBIAS is still charging the capacitance on its pin, the CTIA's bias lags and C_AZ stores a wrong offset (design review, finding W5).
+A calibration runs after RST_N is released, on the controller's clock. It must start each exposure, because the held dark current and the stored offset droop. The calibration's timers start at the release: SAMPLE joins Chold to OUT 5 us later, and the CTIA must have recovered from that charge before AZ opens 5 us after that. A calibration that starts while IBIAS is still charging the capacitance on its pin fails at ss_cold, because the CTIA's bias lags and C_AZ stores a wrong offset (design review, finding W5).
 
 | Step | From | To | What happens |
 |---|---|---|---|
